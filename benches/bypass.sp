@@ -1,0 +1,82 @@
+Bantel bypass entry, forced VCORE sweep and exit
+.include spice/ldo_core.spice
+.include spice/bantel.spice
+.param iload=10u cload=100p
+
+* supply ramp with EN tied to it
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vin 0.5
+ren sup en 1k
+
+* tester on VCORE
+* The tester is switched onto VOUT at 80 us, already at the regulated 1.2 V, and moves
+* to 1.30 V before any test line changes. After the exit it is opened again at 360 us.
+vforce force 0 pwl(0 1.2 82u 1.2 90u 1.3 110u 1.3 120u 0.9 320u 1.32 330u 1.3)
+vconnect connect 0 pwl(0 0 80u 0 80.01u 1 360u 1 360.01u 0)
+stester force vout connect 0 tester_switch
+.model tester_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* controller outputs at VCORE level
+* Each line is the controller's own supply times its state, so it follows the forced VCORE
+* across the sweep. Entry is AMP_OFF, CLAMP, DIV_OPEN and the exit runs in reverse.
+vamp_state amp_state 0 pwl(0 0 100u 0 100.01u 1 342u 1 342.01u 0)
+vclamp_state clamp_state 0 pwl(0 0 102u 0 102.01u 1 344u 1 344.01u 0)
+vdiv_state div_state 0 pwl(0 0 104u 0 104.01u 1 340u 1 340.01u 0)
+bamp amp_drive 0 v = v(vout) * v(amp_state)
+bclamp clamp_drive 0 v = v(vout) * v(clamp_state)
+bdiv div_drive 0 v = v(vout) * v(div_state)
+vobs obs_drive 0 0
+rl1 amp_drive amp_off 1k
+rl2 clamp_drive clamp 1k
+rl3 div_drive div_open 1k
+rl4 obs_drive ref_obs 1k
+
+* current into the regulator's VOUT pin
+vsink vout vout_pin 0
+xdut vin 0 vout_pin en amp_off clamp div_open ref_obs vcore_ok atest bantel
+
+* core load and tester
+cload vout 0 {cload}
+bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
+rtester atest 0 100meg
+ctester atest 0 100p
+cok vcore_ok 0 20f
+
+.save v(vout) v(vin) v(xdut.xcore.gate) i(vsink) i(vforce)
+.option method=gear reltol=1e-4
+.control
+* the step limit keeps the ff, -40 C runs clear of timestep failures at the test-line edges
+tran 20n 400u 0 20n
+
+if time[length(time) - 1] ge 399u
+  let isink = i(vsink) * 1e6
+  let itester = abs(i(vforce)) * 1e3
+
+  * forced sweep from 0.9 to 1.32 V
+  let sweep = (time ge 125u) and (time le 318u)
+  let isink_max = vecmax(isink * sweep - 1e9 * (1 - sweep))
+  let isource_max = vecmax(-isink * sweep - 1e9 * (1 - sweep))
+  let vsg = v(vin) - v(xdut.xcore.gate)
+  let vsg_max = vecmax(vsg * sweep - 1e9 * (1 - sweep))
+
+  * mode changes
+  let entry = (time ge 98u) and (time le 110u)
+  let exit = (time ge 338u) and (time le 356u)
+  let release = (time ge 356u)
+  let entry_peak = vecmax(itester * entry)
+  let exit_peak = vecmax(itester * exit)
+  let changes = entry + exit + release
+  let vout_peak = vecmax(v(vout) * changes)
+
+  * a negative isink_ua is the pass device's leakage flowing out into the tester
+  echo "isink_ua = $&isink_max"
+  echo "isource_ua = $&isource_max"
+  echo "entry_ipeak_ma = $&entry_peak"
+  echo "exit_ipeak_ma = $&exit_peak"
+  echo "vout_peak_v = $&vout_peak"
+  echo "pass_vsg_max_v = $&vsg_max"
+else
+  echo "bypass: transient stopped early"
+end
+.endc
+.end

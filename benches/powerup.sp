@@ -1,0 +1,38 @@
+Bantel power-up with EN tied to VIN
+.include spice/ldo_core.spice
+.include spice/bantel.spice
+.param tramp=1m iload=1m cload=100p
+
+* supply ramp, enable tied to it
+vsup sup 0 pwl(0 0 {tramp} {vdd})
+rsup sup vin 0.5
+ren vin en 1k
+
+vlines lines 0 0
+rl1 lines amp_off 1k
+rl2 lines clamp 1k
+rl3 lines div_open 1k
+rl4 lines ref_obs 1k
+
+xdut vin 0 vout en amp_off clamp div_open ref_obs vcore_ok atest bantel
+
+cload vout 0 {cload}
+bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
+rtester atest 0 100meg
+ctester atest 0 100p
+cok vcore_ok 0 20f
+
+.save v(vout) v(vin)
+.option method=gear reltol=1e-4
+.csparam tramp={tramp}
+.control
+let tstop = tramp + 100u
+tran 20n $&tstop 0 200n
+let tend = tstop - 10u
+meas tran vfinal avg v(vout) from=$&tend to=$&tstop
+let peak = vecmax(v(vout))
+echo "vout_v = $&vfinal"
+echo "vout_peak_v = $&peak"
+.endc
+.include build/stress/bantel.inc
+.end

@@ -1,0 +1,43 @@
+Bantel start-up from enable
+.include spice/ldo_core.spice
+.include spice/bantel.spice
+.param iload=1m cload=100p
+
+* supply and enable
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+ven enp 0 pwl(0 0 20u 0 20.1u {vdd} 140u {vdd} 140.1u 0)
+ren enp en 1k
+
+* test lines held low by the core
+vlines lines 0 0
+rl1 lines amp_off 1k
+rl2 lines clamp 1k
+rl3 lines div_open 1k
+rl4 lines ref_obs 1k
+
+xdut vin 0 vout en amp_off clamp div_open ref_obs vcore_ok atest bantel
+
+* core load and tester
+cload vout 0 {cload}
+bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
+rtester atest 0 100meg
+ctester atest 0 100p
+cok vcore_ok 0 20f
+
+.save v(vout) v(en)
+.option method=gear reltol=1e-4
+.control
+tran 20n 170u
+meas tran vfinal avg v(vout) from=130u to=140u
+let after = (time ge 20u) and (time le 140u)
+let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
+let tlast = vecmax(time * after * outside)
+let settle = (tlast - 20u) * 1e6
+let peak = vecmax(v(vout))
+echo "vout_v = $&vfinal"
+echo "settle_us = $&settle"
+echo "vout_peak_v = $&peak"
+.endc
+.include build/stress/bantel.inc
+.end

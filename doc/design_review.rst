@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification, the
+architecture and the locked rows, and by working concrete cases through them by
+hand. A second reading of the plan added the cases at the end of the table. Each
+row gives the failing case, its severity, the fix now in the design (or the
+reason for none) and the row or run that covers it. Rows named in the last
+column are rows of ``signoff/bantel.toml`` and of the locked limits it includes;
+a run named there is a one-off record under ``doc/runs``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit draws one 10 % Is deviation per npn13G2 instance whatever its
+       size. With one device against eight, vref's sigma is about 23 mV at
+       27 C, so the output's 3 sigma is about 84 mV against the 48 mV that
+       the specification allows.
+     - high
+     - The pair is built from separate unit instances, with the density ratio
+       raised to cut the gain R3/R1, and the npn term is budgeted at 0.8 %.
+     - ``vout_low_3sigma``, ``vout_high_3sigma``; the bandgap-alone sample run
+   * - 2
+     - A Miller capacitor of 5 to 10 pF gives 21 to 42 degrees at 10 uA,
+       100 pF and 105 C, because the hot rsil divider draws only 28 to 37 uA
+       and the output pole's C1 C2 term had been left out.
+     - high
+     - Adaptive tail through a replica of the pass device, a 50 uA divider,
+       Cc of 10 to 15 pF, and the full pole expression in the sizing.
+     - ``phase_margin``
+   * - 3
+     - The bandgap amplifier cannot bias at 1.6 V, ss, -40 C with hv inputs
+       at Vbe (0.81 V) against hv thresholds of about 0.85 V.
+     - high
+     - Long-channel lv NMOS input pair under hv cascodes.
+     - ``regulates``, ``bandgap_loop_margin`` and ``powerup`` at the slow
+       corner, ``junction_stress``
+   * - 4
+     - The accuracy budget summed to 4.05 % before the npn term, against 4 %.
+     - medium
+     - Budget redone as 2.0 % systematic and 1.1 % random, with the 26 %
+       read-high of a 30-sample sigma, 3.4 % in all.
+     - ``vout_low_3sigma``, ``vout_high_3sigma``
+   * - 5
+     - At the start of a 0.1 to 5 mA edge the gate must slew at about
+       1.2 V/us, three times the plan's figure.
+     - medium
+     - Replica-driven tail, Cc coupling of the output's fall to the gate; a
+       capacitively coupled tail boost is the next step if undershoot misses.
+     - ``undershoot``
+   * - 6
+     - Leaving bypass with VCORE forced at 0.9 V lets the amplifier pull the
+       gate to its floor, and the pass device drives about 0.3 A into the
+       tester. A stopped test clock after AMP_OFF left the gate floating.
+     - high
+     - The tester forces 1.30 V before entry and before exit; the amplifier's
+       off state has a weak keeper towards VIN.
+     - ``bypass`` (entry and exit against a 10 ohm tester source, peak
+       current and peak VOUT printed)
+   * - 7
+     - Power-up with EN tied to VIN let VOUT overshoot to about 2.9 V, because
+       nothing drove the pass gate before the bias ran.
+     - high
+     - ``bias_ok`` holds the clamp on, and the clamp is on by default from the
+       lowest VIN at which it conducts.
+     - ``startup_peak``, ``powerup_peak``
+   * - 8
+     - The VCORE detector and level shifters failed at VCORE 0.9 V, ss, -40 C,
+       where hv thresholds are about 0.85 V.
+     - high
+     - lv sensing and lv input devices under hv cascodes, trip window 0.5 to
+       0.75 V with hysteresis.
+     - ``bypass_hold``
+   * - 9
+     - A collapse of VCORE left the controller in bypass, so the regulator
+       could hiccup as VCORE came back.
+     - medium-high
+     - The macro exports ``vcore_ok`` for the controller's reset, and the
+       enable logic ignores the test lines after ``vcore_ok`` falls until all
+       of them have been low again.
+     - ``bypass_recovery``
+   * - 10
+     - At ff and 105 C the pass device leaks 0.5 to 2 uA, which a row on total
+       bypass current would miss.
+     - medium
+     - The row is on current sunk from VCORE; the pass device's outflow is
+       printed as its own figure; the pass device is sized from two
+       single-device runs.
+     - ``bypass_leakage``; the bench's ``isource_ua``; the pass-device sizing
+       run
+   * - 11
+     - The npn term, found again from the budgets.
+     - high
+     - As finding 1.
+     - As finding 1
+   * - 12
+     - The Miller capacitor, found again from the budgets.
+     - high
+     - As finding 2.
+     - As finding 2
+   * - 13
+     - The pass device was sized with 0.45 V across it, which means VOUT of
+       1.15 V, below the 1.152 V limit, and its gate at the amplifier's
+       floor, where the loop has no gain.
+     - medium
+     - Sized for 0.35 V across with the gate at least 0.1 V above the floor.
+     - ``vout_low_3sigma`` at the slow corner; the pass-device sizing run
+   * - 14
+     - The accuracy budget, found again.
+     - medium
+     - As finding 4.
+     - As finding 4
+   * - 15
+     - The CI time left out whole runs: faults rerun their rows at every
+       corner, the drawn core's checks were not counted, and HBT self-heating
+       can stall cold starts at zero current.
+     - medium
+     - ``selft=0`` on every npn13G2, at most 200 ns steps on the 1 ms ramp,
+       faults on short rows, and the CI wall time recorded at each landing.
+     - The CI run's wall time

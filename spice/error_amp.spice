@@ -1,0 +1,30 @@
+.subckt error_amp vin vss en enb ref fb gate ibias irep
+
+* input pair
+xin_fb mirror fb tail vss sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion, offset
+xin_ref gate ref tail vss sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion, offset
+
+* mirror load
+* the mirror must carry the largest tail that the replica can ask for at 1.6 V
+* or it collapses, the gate falls, the replica raises the tail further and the amplifier latches
+xload_diode mirror mirror vin vin sg13_hv_pmos w=40u l=1u ng=4 $ carries the largest tail at 1.6 V
+xload_out gate mirror vin vin sg13_hv_pmos w=40u l=1u ng=4 $ carries the largest tail at 1.6 V
+
+* tail from ibias
+xbias_diode ibias ibias vss vss sg13_hv_nmos w=10u l=4u ng=1 $ 2 uA, low vdsat
+xbias_tail tail ibias vss vss sg13_hv_nmos w=30u l=4u ng=3 $ 6 uA, slew at light load
+
+* tail from replica
+xrep_diode irep irep vss vss sg13_hv_nmos w=4u l=4u ng=1 $ 5 uA at full load
+xrep_tail tail irep vss vss sg13_hv_nmos w=12u l=4u ng=3 $ 15 uA at full load
+
+* off state
+xbias_off ibias enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only
+xrep_off irep enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only
+xkeep_top keep en vin vin sg13_hv_pmos w=0.3u l=30u $ keeper under 1 uA
+xkeep_bottom gate en keep vin sg13_hv_pmos w=0.3u l=30u $ keeper under 1 uA
+
+* wire loads
+xw_tail tail vss cparasitic c=20f
+xw_mirror mirror vss cparasitic c=20f
+.ends error_amp

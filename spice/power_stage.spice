@@ -1,0 +1,27 @@
+.subckt power_stage vin vss vout gate fb irep clampon clamponb divon divonb
+* the tap sits at vref_nominal/vout_nominal of vout
+.param vref_nominal=1.0 vout_nominal=1.2 divider_length=1700u
+
+* pass device and replica
+xpass vout gate vin vin sg13_hv_pmos w=2500u l=0.5u ng=250 $ gm for undershoot, 5 mA at ss
+xreplica irep gate vin vin sg13_hv_pmos w=2.5u l=0.5u ng=1 $ 1/1000 of pass
+
+* miller capacitor
+xcc_a gate vout cap_cmim w=63u l=63u $ 6 pF, bottom plate on vout
+xcc_b gate vout cap_cmim w=63u l=63u $ 6 pF, bottom plate on vout
+
+* feedback divider
+xdiv_top vout fb vss rsil w=0.5u l={divider_length*(1-vref_nominal/vout_nominal)} $ 4 kohm
+xdiv_bottom fb divider_ground vss rsil w=0.5u l={divider_length*vref_nominal/vout_nominal} $ 20 kohm
+xdiv_n divider_ground divon vss vss sg13_hv_nmos w=40u l=0.45u ng=4 $ small drop at 50 uA
+xdiv_p divider_ground divonb vss vin sg13_hv_pmos w=4u l=0.45u ng=1 $ completes gate
+
+* gate clamp
+xclamp_p gate clamponb vin vin sg13_hv_pmos w=20u l=0.5u ng=2 $ beats 20 uA pull-down
+xclamp_n gate clampon vin vss sg13_hv_nmos w=4u l=0.5u ng=1 $ completes gate
+
+* wire loads
+xw_gate gate vss cparasitic c=200f
+xw_vout vout vss cparasitic c=300f
+xw_fb fb vss cparasitic c=20f
+.ends power_stage

@@ -1,0 +1,2 @@
+xloop in loop
+vin in 0 0
