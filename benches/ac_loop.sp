@@ -37,11 +37,25 @@ iinject 0 fb_divider dc 0 ac 0
 iload vout 0 {iload}
 cload vout 0 {cload}
 
-.option method=gear reltol=1e-4
+* operating-point hints
+* The reference has a zero-current state, so the running state is suggested here.
+* The hints only seed the first iteration.
+.nodeset v(vout)=1.2 v(vref)=1.0083 v(xbg.vraw)=1.0083 v(xbg.pg)={vdd-1.0}
++ v(xbg.na)=0.65 v(xbg.nb)=0.65 v(xbg.nb2)=0.5 v(xbg.tail)=0.5
++ v(xbg.d1)=0.8 v(xbg.d2)=0.8 v(xbg.l1)={vdd-0.6} v(xbg.l2)={vdd-0.6}
++ v(xbg.nbias)=0.6 v(xbg.nsink)=0.6 v(xbg.vc)=1.4 v(kick)=0
++ v(xbias.pgb)={vdd-0.85} v(xbias.ng)=0.55 v(ibias)=0.65 v(xbias.sx)=0 v(bias_ok)={vdd}
++ v(fb_amp)=1.0083 v(fb_divider)=1.0083 v(gate)={vdd-0.6} v(xamp.mirror)={vdd-0.6}
++ v(xamp.tail)=0.38 v(irep)=0.62
+
+.option method=gear reltol=1e-4 itl1=1000
 .control
+* The transient fallback of the operating point is switched off. Without a minimum
+* step it can run for many minutes, and a failed point must end the run quickly.
+optran 1 1 1 0 10u 0
+
 op
-let vout_op = v(vout)
-let vref_op = v(vref)
+let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3) and (v(vref) gt 0.9) and (v(vref) lt 1.1)
 
 * voltage injection, then current injection
 ac dec 20 10 100meg
@@ -49,38 +63,40 @@ let tv = -v(fb_divider)/v(fb_amp)
 alter vinject acmag=0
 alter iinject acmag=1
 ac dec 20 10 100meg
-let forward = -i(vinject)
-let ti = (1 - forward)/forward
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tphase = cph(t)*180/pi
+if length(ac2.frequency) > 1
+  let forward = -i(vinject)
+  let ti = (1 - forward)/forward
+  let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let tdb = db(t)
+  let tphase = cph(t)*180/pi
 
-* first downward crossing of 0 dB
-let n = length(tdb)
-let k = 0
-let found = 0
-while k < n - 1
-  if found = 0
-    if tdb[k] >= 0
-      if tdb[k+1] < 0
-        let frac = tdb[k]/(tdb[k] - tdb[k+1])
-        let ugf = real(frequency[k])*(real(frequency[k+1])/real(frequency[k]))^frac
-        let margin = 180 + tphase[k] + (tphase[k+1] - tphase[k])*frac
-        let found = 1
+  * first downward crossing of 0 dB
+  let n = length(tdb)
+  let k = 0
+  let found = 0
+  while k < n - 1
+    if found = 0
+      if tdb[k] >= 0
+        if tdb[k+1] < 0
+          let frac = tdb[k]/(tdb[k] - tdb[k+1])
+          let ugf = real(frequency[k])*(real(frequency[k+1])/real(frequency[k]))^frac
+          let margin = 180 + tphase[k] + (tphase[k+1] - tphase[k])*frac
+          let found = 1
+        end
       end
     end
+    let k = k + 1
   end
-  let k = k + 1
-end
 
-* figures only from a regulating operating point
-let regulating = (op1.vout_op gt 1.1) and (op1.vout_op lt 1.3) and (op1.vref_op gt 0.8)
-let gain = tdb[0]
-if regulating
-  echo "gain_db = $&gain"
-  if found = 1
-    echo "ugf_hz = $&ugf"
-    echo "pm_deg = $&margin"
+  * figures only from a regulating operating point
+  let regulating = op1.regulating
+  let gain = tdb[0]
+  if regulating
+    echo "gain_db = $&gain"
+    if found = 1
+      echo "ugf_hz = $&ugf"
+      echo "pm_deg = $&margin"
+    end
   end
 end
 .endc

@@ -4,7 +4,9 @@ Bantel reference observe on ATEST
 .param iload=10u cload=100p
 
 * supply ramp with EN tied to it
-vsup sup 0 pwl(0 0 10u {vdd})
+* the regulator starts at 1.6 V and VIN then rises to its corner value, because a start
+* at 3.6 V and 105 C stops the bandgap's transient with a timestep failure.
+vsup sup 0 pwl(0 0 20u 1.6 30u 1.6 40u {vdd})
 rsup sup vin 0.5
 ren sup en 1k
 
@@ -40,9 +42,9 @@ cok vcore_ok 0 20f
 .save v(xdut.vref) v(atest)
 .option method=gear reltol=1e-4
 .control
-* The bandgap's output resistance is about 0.8 Mohm, so ATEST settles into the tester's
+* the bandgap's output resistance is about 0.8 Mohm, so ATEST settles into the tester's
 * 100 pF with a time constant near 80 us. The closed reading is taken 1 ms after closing.
-tran 50n 1130u 0 50n
+tran 20n 1130u 0 20n
 
 if time[length(time) - 1] ge 1129u
   let open = (time ge 110u) and (time le 119u)

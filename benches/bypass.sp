@@ -4,12 +4,14 @@ Bantel bypass entry, forced VCORE sweep and exit
 .param iload=10u cload=100p
 
 * supply ramp with EN tied to it
-vsup sup 0 pwl(0 0 10u {vdd})
+* the regulator starts at 1.6 V and VIN then rises to its corner value, because a start
+* at 3.6 V and 105 C stops the bandgap's transient with a timestep failure.
+vsup sup 0 pwl(0 0 20u 1.6 30u 1.6 40u {vdd})
 rsup sup vin 0.5
 ren sup en 1k
 
 * tester on VCORE
-* The tester is switched onto VOUT at 80 us, already at the regulated 1.2 V, and moves
+* the tester is switched onto VOUT at 80 us, already at the regulated 1.2 V, and moves
 * to 1.30 V before any test line changes. After the exit it is opened again at 360 us.
 vforce force 0 pwl(0 1.2 82u 1.2 90u 1.3 110u 1.3 120u 0.9 320u 1.32 330u 1.3)
 vconnect connect 0 pwl(0 0 80u 0 80.01u 1 360u 1 360.01u 0)
@@ -17,7 +19,7 @@ stester force vout connect 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * controller outputs at VCORE level
-* Each line is the controller's own supply times its state, so it follows the forced VCORE
+* each line is the controller's own supply times its state, so it follows the forced VCORE
 * across the sweep. Entry is AMP_OFF, CLAMP, DIV_OPEN and the exit runs in reverse.
 vamp_state amp_state 0 pwl(0 0 100u 0 100.01u 1 342u 1 342.01u 0)
 vclamp_state clamp_state 0 pwl(0 0 102u 0 102.01u 1 344u 1 344.01u 0)
@@ -45,7 +47,7 @@ cok vcore_ok 0 20f
 .save v(vout) v(vin) v(xdut.xcore.gate) i(vsink) i(vforce)
 .option method=gear reltol=1e-4
 .control
-* the step limit keeps the ff, -40 C runs clear of timestep failures at the test-line edges
+* a 20 ns step limit avoids timestep failures of the test-path logic at its edges
 tran 20n 400u 0 20n
 
 if time[length(time) - 1] ge 399u

@@ -4,7 +4,9 @@ Bantel release of a forced VCORE with the test lines stuck high
 .param iload=10u cload=100p
 
 * supply ramp with EN tied to it
-vsup sup 0 pwl(0 0 10u {vdd})
+* the regulator starts at 1.6 V and VIN then rises to its corner value, because a start
+* at 3.6 V and 105 C stops the bandgap's transient with a timestep failure.
+vsup sup 0 pwl(0 0 20u 1.6 30u 1.6 40u {vdd})
 rsup sup vin 0.5
 ren sup en 1k
 
@@ -15,7 +17,7 @@ stester force vout connect 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * stuck controller
-* The lines stay asserted and follow VCORE down and back up, as flip-flops that hold
+* the lines stay asserted and follow VCORE down and back up, as flip-flops that hold
 * their state through the collapse would.
 vamp_state amp_state 0 pwl(0 0 100u 0 100.01u 1)
 vclamp_state clamp_state 0 pwl(0 0 102u 0 102.01u 1)

@@ -3,9 +3,11 @@ Bantel load step from 0.1 to 5 mA
 .include spice/bantel.spice
 
 * supply and enable
+* EN rises after the first operating point, so that point is the quiet off state.
 vsup sup 0 {vdd}
 rsup sup vin 0.5
-ren vin en 1k
+ven enp 0 pwl(0 0 5u 0 5.1u {vdd})
+ren enp en 1k
 
 * test lines held low by the core
 vlines lines 0 0
@@ -27,13 +29,16 @@ cok vcore_ok 0 20f
 .option method=gear reltol=1e-4
 .control
 tran 10n 130u
-meas tran settled avg v(vout) from=90u to=100u
-let window = (time ge 100u)
-let lowest = vecmin(v(vout)*window + 10*(1 - window))
-let under = (settled - lowest)*1e3
-let regulating = (settled gt 1.1) and (settled lt 1.3)
-if regulating
-  echo "undershoot_mv = $&under"
+let finished = time[length(time) - 1] gt 129.9u
+if finished
+  meas tran settled avg v(vout) from=90u to=100u
+  let window = (time ge 100u)
+  let lowest = vecmin(v(vout)*window + 10*(1 - window))
+  let under = (settled - lowest)*1e3
+  let regulating = (settled gt 1.1) and (settled lt 1.3)
+  if regulating
+    echo "undershoot_mv = $&under"
+  end
 end
 .endc
 .end

@@ -1,7 +1,8 @@
 Bantel power-up with EN tied to VIN
 .include spice/ldo_core.spice
 .include spice/bantel.spice
-.param tramp=1m iload=1m cload=100p
+.param tramp=1m iload=1m cload=100p bgos=0
+.csparam bgoffset={bgos}
 
 * supply ramp, enable tied to it
 vsup sup 0 pwl(0 0 {tramp} {vdd})
@@ -26,6 +27,10 @@ cok vcore_ok 0 20f
 .option method=gear reltol=1e-4
 .csparam tramp={tramp}
 .control
+* a deliberate offset on one input of the bandgap amplifier, for the offset rows
+if bgoffset <> 0
+  alter @n.xdut.xbg.xm1.nsg13_lv_nmos[delvto] = $&bgoffset
+end
 let tstop = tramp + 100u
 tran 20n $&tstop 0 200n
 let tend = tstop - 10u

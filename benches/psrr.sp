@@ -23,31 +23,53 @@ cload vout 0 {cload}
 rtester atest 0 100meg
 cok vcore_ok 0 20f
 
-.option method=gear reltol=1e-4
+* operating-point hints
+* The reference has a zero-current state and the logic has latches, so the enabled state
+* is suggested here. The hints only seed the first iteration.
+.nodeset v(vout)=1.2 v(vcore_ok)=1.2
++ v(xdut.vref)=1.0083 v(xdut.xbg.vraw)=1.0083 v(xdut.xbg.pg)={vdd-1.0}
++ v(xdut.xbg.na)=0.65 v(xdut.xbg.nb)=0.65 v(xdut.xbg.nb2)=0.5 v(xdut.xbg.tail)=0.5
++ v(xdut.xbg.d1)=0.8 v(xdut.xbg.d2)=0.8 v(xdut.xbg.l1)={vdd-0.6} v(xdut.xbg.l2)={vdd-0.6}
++ v(xdut.xbg.nbias)=0.6 v(xdut.xbg.nsink)=0.6 v(xdut.xbg.vc)=1.4 v(xdut.kick)=0
++ v(xdut.xbias.pgb)={vdd-0.85} v(xdut.xbias.ng)=0.55 v(xdut.ibias)=0.65 v(xdut.xbias.sx)=0
++ v(xdut.bias_ok)={vdd} v(xdut.bgen)={vdd} v(xdut.bgenb)=0 v(xdut.vcore_ok_h)={vdd}
++ v(xdut.ampen)={vdd} v(xdut.ampenb)=0 v(xdut.clampon)=0 v(xdut.clamponb)={vdd}
++ v(xdut.divon)={vdd} v(xdut.divonb)=0 v(xdut.aton)=0 v(xdut.atonb)={vdd}
++ v(xdut.xcore.fb)=1.0083 v(xdut.xcore.gate)={vdd-0.6} v(xdut.xcore.xamp.mirror)={vdd-0.6}
++ v(xdut.xcore.xamp.tail)=0.38 v(xdut.xcore.irep)=0.62
+
+.option method=gear reltol=1e-4 itl1=1000
 .control
+* The transient fallback of the operating point is switched off. Without a minimum
+* step it can run for many minutes, and a failed point must end the run quickly.
+optran 1 1 1 0 10u 0
+
 op
-let vout_op = v(vout)
+let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3) and (v(xdut.vref) gt 0.9) and (v(xdut.vref) lt 1.1)
+
 ac dec 20 100 1meg
-let rejection = -db(v(vout)/v(vin))
-let f = real(frequency)
-let k1 = 0
-let k100 = 0
-let k = 0
-while k < length(f)
-  if f[k] le 1.0001e3
-    let k1 = k
+if length(frequency) > 80
+  let rejection = -db(v(vout)/v(vin))
+  let f = real(frequency)
+  let k1 = 0
+  let k100 = 0
+  let k = 0
+  while k < length(f)
+    if f[k] le 1.0001e3
+      let k1 = k
+    end
+    if f[k] le 1.0001e5
+      let k100 = k
+    end
+    let k = k + 1
   end
-  if f[k] le 1.0001e5
-    let k100 = k
+  let at1k = rejection[k1]
+  let at100k = rejection[k100]
+  let ready = op1.regulating
+  if ready
+    echo "psrr_1k_db = $&at1k"
+    echo "psrr_100k_db = $&at100k"
   end
-  let k = k + 1
-end
-let at1k = rejection[k1]
-let at100k = rejection[k100]
-let regulating = (op1.vout_op gt 1.1) and (op1.vout_op lt 1.3)
-if regulating
-  echo "psrr_1k_db = $&at1k"
-  echo "psrr_100k_db = $&at100k"
 end
 .endc
 .end

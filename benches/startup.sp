@@ -1,7 +1,8 @@
 Bantel start-up from enable
 .include spice/ldo_core.spice
 .include spice/bantel.spice
-.param iload=1m cload=100p
+.param iload=1m cload=100p bgos=0
+.csparam bgoffset={bgos}
 
 * supply and enable
 vsup sup 0 {vdd}
@@ -28,6 +29,10 @@ cok vcore_ok 0 20f
 .save v(vout) v(en)
 .option method=gear reltol=1e-4
 .control
+* a deliberate offset on one input of the bandgap amplifier, for the offset rows
+if bgoffset <> 0
+  alter @n.xdut.xbg.xm1.nsg13_lv_nmos[delvto] = $&bgoffset
+end
 tran 20n 170u
 meas tran vfinal avg v(vout) from=130u to=140u
 let after = (time ge 20u) and (time le 140u)

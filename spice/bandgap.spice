@@ -133,18 +133,21 @@ xload1 l1 l1 vin vin sg13_hv_pmos w=16u l=4u ng=2 ; weak inversion for headroom 
 xload2 l2 l2 vin vin sg13_hv_pmos w=16u l=4u ng=2
 xsource pg l1 vin vin sg13_hv_pmos w=8u l=4u ; half of the load, for phase margin
 xmirror2 nsink l2 vin vin sg13_hv_pmos w=8u l=4u
-xsink_ref nsink nsink vss vss sg13_hv_nmos w=4u l=8u
-xsink pg nsink vss vss sg13_hv_nmos w=4u l=8u
+xsink_ref nsink nsink sink_ref_source vss sg13_hv_nmos w=4u l=8u
+xsink pg nsink sink_source vss sg13_hv_nmos w=4u l=8u
+xr_sink_ref sink_ref_source vss vss rppd w=0.5u l=960u ; about 0.15 V, cuts the sink offset fivefold
+xr_sink sink_source vss vss rppd w=0.5u l=960u
 
 * cascode bias
 xstack vc vc s1 vss sg13_hv_nmos w=4u l=2u ; denser than the cascodes
 xstack_lv s1 s1 tail vss sg13_lv_nmos w=1u l=2u ; with the density step, about 0.2 V across each lv pair device
 
 * start-up sense
-xsense1 kick na vss vss npn13G2 Nx=1 selft=0 ; conducts only once q1 does
-xsense2 kick na vss vss npn13G2 Nx=1 selft=0
+xsense1 sense na vss vss npn13G2 Nx=1 selft=0 ; conducts only once q1 does
+xsense2 sense na vss vss npn13G2 Nx=1 selft=0
+xsense_cascode kick vc sense vss sg13_hv_nmos w=2u l=1u ; keeps the sense collectors near vc less a threshold
 xkick pg kick ks vss sg13_hv_nmos w=10u l=1u
-xr_kick ks vss vss rppd w=0.5u l=577u ; about 2 uA at every corner
+xr_kick ks vss vss rppd w=0.5u l=385u ; about 3 uA at every corner
 
 * disable
 xvc_off vc enb vss vss sg13_hv_nmos w=1u l=0.5u
@@ -155,11 +158,12 @@ xd2_off d2 enb vss vss sg13_hv_nmos w=1u l=0.5u
 * output and filter
 xr3 vraw vss vss rppd w=1u l=2775u
 xfilter vraw vref vss rppd w=1u l=385u
-xcfilter vref vss cap_cmim w=18.3u l=18.3u ; r3 adds to the filter resistance
+xcfilter vref vss cap_cmim w=13u l=13u ; r3 adds to the filter resistance
 
 * wire loads
 xw_na na vss cparasitic c=20f
 xw_nb nb vss cparasitic c=20f
 xw_pg pg vss cparasitic c=30f
 xw_vraw vraw vss cparasitic c=20f
+xctail tail vss cap_cmim w=12u l=12u
 .ends bandgap

@@ -11,7 +11,8 @@ xp_out ibias pgb vin vin sg13_hv_pmos w=8u l=4u ; 2 uA to the error amplifier
 * start-up
 xsu_pull sx vss vin vin sg13_hv_pmos w=0.3u l=150u ; weak, always on
 xsu_sense sx ng vss vss sg13_hv_nmos w=20u l=2u ng=2
-xkick kk sx vss vss sg13_hv_nmos w=1u l=1u
+xkick kk sx kick_source vss sg13_hv_nmos w=1u l=1u
+xr_kick kick_source vss vss rppd w=0.5u l=577u ; limits the kick to a few uA
 xkick_en pgb en kk vss sg13_hv_nmos w=1u l=1u
 
 * disable

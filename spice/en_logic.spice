@@ -57,17 +57,24 @@ xclamp_keep_n1 clamp_keep clamp_h clamp_keep_mid vss sg13_hv_nmos w=0.6u l=0.45u
 xclamp_keep_n2 clamp_keep_mid armed vss vss sg13_hv_nmos w=0.6u l=0.45u
 
 * amplifier enable
-xampenb_p1 ampenb bgen vin vin sg13_hv_pmos w=0.6u l=0.4u
-xampenb_p2 ampenb bias_ok vin vin sg13_hv_pmos w=0.6u l=0.4u
-xampenb_p3 ampenb amp_keep vin vin sg13_hv_pmos w=0.6u l=0.4u
-xampenb_n1 ampenb bgen ampenb_mid1 vss sg13_hv_nmos w=0.9u l=0.45u
-xampenb_n2 ampenb_mid1 bias_ok ampenb_mid2 vss sg13_hv_nmos w=0.9u l=0.45u
-xampenb_n3 ampenb_mid2 amp_keep vss vss sg13_hv_nmos w=0.9u l=0.45u
-xampen_p ampen ampenb vin vin sg13_hv_pmos w=2u l=0.4u
-xampen_n ampen ampenb vss vss sg13_hv_nmos w=1u l=0.45u
+xampen_nand_p1 ampen_nand bgen vin vin sg13_hv_pmos w=0.6u l=0.4u
+xampen_nand_p2 ampen_nand bias_ok vin vin sg13_hv_pmos w=0.6u l=0.4u
+xampen_nand_p3 ampen_nand amp_keep vin vin sg13_hv_pmos w=0.6u l=0.4u
+xampen_nand_n1 ampen_nand bgen ampen_mid1 vss sg13_hv_nmos w=0.9u l=0.45u
+xampen_nand_n2 ampen_mid1 bias_ok ampen_mid2 vss sg13_hv_nmos w=0.9u l=0.45u
+xampen_nand_n3 ampen_mid2 amp_keep vss vss sg13_hv_nmos w=0.9u l=0.45u
+
+* weak drivers into 0.2 pF switch the amplifier over about 100 ns, which keeps the
+* charge that its input pair injects into vref small.
+xampen_p ampen ampen_nand vin vin sg13_hv_pmos w=0.3u l=4u $ weak, slow edge
+xampen_n ampen ampen_nand vss vss sg13_hv_nmos w=0.3u l=4u $ weak, slow edge
+xampen_slow ampen vss cap_cmim w=12u l=12u $ about 0.2 pF
+xampenb_p ampenb ampen vin vin sg13_hv_pmos w=0.3u l=4u $ weak, slow edge
+xampenb_n ampenb ampen vss vss sg13_hv_nmos w=0.3u l=4u $ weak, slow edge
+xampenb_slow ampenb vss cap_cmim w=12u l=12u $ about 0.2 pF
 
 * clamp, on unless en, bias_ok and no armed clamp request
-* The pull-ups conduct from the first few hundred mV of VIN, and the capacitors hold
+* the pull-ups conduct from the first few hundred mV of VIN, and the capacitors hold
 * clampon at VIN and clamponb at ground while a ramp is still below every threshold.
 xclampon_p1 clampon bgen vin vin sg13_hv_pmos w=1u l=0.4u
 xclampon_p2 clampon bias_ok vin vin sg13_hv_pmos w=1u l=0.4u

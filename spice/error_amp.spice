@@ -21,8 +21,9 @@ xrep_tail tail irep vss vss sg13_hv_nmos w=12u l=4u ng=3 $ 15 uA at full load
 * off state
 xbias_off ibias enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only
 xrep_off irep enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only
-xkeep_top keep en vin vin sg13_hv_pmos w=0.3u l=30u $ keeper under 1 uA
-xkeep_bottom gate en keep vin sg13_hv_pmos w=0.3u l=30u $ keeper under 1 uA
+xkeep_top keep_high en vin vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
+xkeep_middle keep_low en keep_high vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
+xkeep_bottom gate en keep_low vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
 
 * wire loads
 xw_tail tail vss cparasitic c=20f

@@ -1,7 +1,7 @@
 .subckt level_shifter vin vss vcore en in out
 
 * input under cascode
-* The cascode gate sits at vcore, so the lv drain stays below vcore and the shifter
+* the cascode gate sits at vcore, so the lv drain stays below vcore and the shifter
 * lets go of the line by itself once vcore falls below the hv threshold.
 xinput source in vss vss sg13_lv_nmos w=1u l=0.5u $ low threshold, works from in at 0.9 V
 xcascode drain vcore source vss sg13_hv_nmos w=0.6u l=0.5u $ narrow, releases below about 0.5 V of vcore

@@ -1,6 +1,6 @@
 .subckt power_stage vin vss vout gate fb irep clampon clamponb divon divonb
 * the tap sits at vref_nominal/vout_nominal of vout
-.param vref_nominal=1.0 vout_nominal=1.2 divider_length=1700u
+.param vref_nominal=1.0083 vout_nominal=1.2 divider_length=1700u
 
 * pass device and replica
 xpass vout gate vin vin sg13_hv_pmos w=2500u l=0.5u ng=250 $ gm for undershoot, 5 mA at ss

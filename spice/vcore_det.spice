@@ -15,7 +15,7 @@ xmirror mirror mirror vin vin sg13_hv_pmos w=1u l=4u $ long for matching at 0.2 
 xmirror_a bias_c mirror vin vin sg13_hv_pmos w=1u l=4u
 
 * start-up
-* The kick leg sinks three units once the loop runs, far more than the long load gives,
+* the kick leg sinks three units once the loop runs, far more than the long load gives,
 * so xkick is off in operation.
 xkick_load kick bias_c vin vin sg13_hv_pmos w=0.3u l=200u $ weak, and weaker still once bias_c rises
 xkick_cascode kick bias_c kick_source vss sg13_hv_nmos w=1u l=1u
@@ -24,9 +24,9 @@ xkick mirror kick vss vss sg13_hv_nmos w=0.3u l=20u $ long, a gentle start witho
 xkick_hold kick vss cap_cmim w=12u l=12u $ about 0.2 pF, keeps the rise of bias_c from lifting kick above VIN
 
 * sense
-* The trip is the sum of the long device's gate voltage, a wide diode and the drop across
+* the trip is the sum of the long device's gate voltage, a wide diode and the drop across
 * rppd at the reference current. The diode falls with temperature and the other two rise,
-* so the trip stays between 0.56 and 0.71 V.
+* so the trip stays between 0.56 and 0.73 V.
 xsense sense_source vout sense_degen vss sg13_lv_nmos w=0.5u l=50u $ long, rising with temperature at this density
 xsense_diode sense_degen sense_degen sense_low vss sg13_lv_nmos w=20u l=1u $ wide diode, falls with temperature
 xsense_degen sense_low vss vss rppd w=0.5u l=1500u $ ratio to xdegen sets the drop

@@ -22,3 +22,7 @@ Other steps were measured at the same two conditions and not taken:
 | replica share of the tail 8 times `irep` instead of 3 | 127 mV | 64.7 deg |
 
 The larger replica share was rejected because the mirror load would then no longer carry the largest tail at 1.6 V (see Error amplifier latch with the gate low). A capacitively coupled boost of the tail from VOUT is the next step if more margin is needed.
+
+## With the real reference and bias
+
+The `load_step` testbench was run again on the schematic with the real reference and bias, which give 1.35 uA of `ibias` at the slow corner instead of the bench's 2 uA. The worst case is 136 mV at slow, 1.6 V, 105 C, followed by 131 mV at slow, 3.6 V, 105 C and 126 mV at tt, 1.6 V, 105 C. Every -40 C case is below 92 mV. The margin at the worst case is 14 mV, so the capacitively coupled tail boost was not built.

@@ -1,0 +1,13 @@
+# Supply rejection at 1.6 V and 105 C
+
+## Seen
+
+With the real reference and bias, the `psrr` testbench gives a 1 kHz rejection of 39.3 dB at tt, 1.6 V, 105 C, 38.9 dB at slow and 39.5 dB at fast, against the specification's 40 dB. At 3.6 V every corner gives 47.6 to 50.4 dB. The load capacitance (0 or 100 pF) changes the figure by less than 0.01 dB.
+
+## Cause
+
+The reference is the limit. In the same run at tt, 1.6 V, 105 C, the ripple on `vref` is 41.5 dB below the ripple on VIN at 1 kHz. The divider multiplies it by 1.19 at the output, so the reference alone allows at most 40.0 dB. The loop's own share (the gate follows VIN to within 0.07 dB through the PMOS mirror load, as intended) costs the remaining 0.7 dB.
+
+## Fix attempts
+
+A low-pass filter between the reference and the amplifier's input was considered and not taken. To gain even 3 dB at 1 kHz the corner must sit near 1 kHz, which needs about 16 Mohm with 10 pF. In rppd that is tens of millimetres of resistor, and the 160 us time constant would also break the 50 us start-up of the specification. The row stays unmet in this block, and its best figure is 39.5 dB (fast, 1.6 V, 105 C). The reference's own rejection at low supply and high temperature has to rise by about 2 dB to meet it.
