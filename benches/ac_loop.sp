@@ -48,11 +48,12 @@ cload vout 0 {cload}
 + v(fb_amp)=1.0083 v(fb_divider)=1.0083 v(gate)={vdd-0.6} v(xamp.mirror)={vdd-0.6}
 + v(xamp.tail)=0.38 v(irep)=0.62
 
-.option method=gear reltol=1e-4 itl1=1000
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 itl1=1000
 .control
-* The transient fallback of the operating point is switched off. Without a minimum
-* step it can run for many minutes, and a failed point must end the run quickly.
-optran 1 1 1 0 10u 0
+* The operating point tries Newton with gmin and source stepping first. Where that fails
+* (slow, 1.6 V, -40 C), it falls back to a transient from zero with the supplies ramped
+* over 20 us, which is how the circuit itself starts.
+optran 0 1 1 20n 60u 20u
 
 op
 let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3) and (v(vref) gt 0.9) and (v(vref) lt 1.1)

@@ -3,10 +3,8 @@ Bantel bypass entry, forced VCORE sweep and exit
 .include spice/bantel.spice
 .param iload=10u cload=100p
 
-* supply ramp with EN tied to it
-* the regulator starts at 1.6 V and VIN then rises to its corner value, because a start
-* at 3.6 V and 105 C stops the bandgap's transient with a timestep failure.
-vsup sup 0 pwl(0 0 20u 1.6 30u 1.6 40u {vdd})
+* supply ramp with EN tied to it; the regulator has settled long before the tester connects
+vsup sup 0 pwl(0 0 20u {vdd})
 rsup sup vin 0.5
 ren sup en 1k
 
@@ -20,14 +18,16 @@ stester force vout connect 0 tester_switch
 
 * controller outputs at VCORE level
 * each line is the controller's own supply times its state, so it follows the forced VCORE
-* across the sweep. Entry is AMP_OFF, CLAMP, DIV_OPEN and the exit runs in reverse.
+* across the sweep. Entry is AMP_OFF, CLAMP, DIV_OPEN, then REF_OBS for the reference on
+* ATEST through the sweep; the exit runs in reverse.
 vamp_state amp_state 0 pwl(0 0 100u 0 100.01u 1 342u 1 342.01u 0)
 vclamp_state clamp_state 0 pwl(0 0 102u 0 102.01u 1 344u 1 344.01u 0)
 vdiv_state div_state 0 pwl(0 0 104u 0 104.01u 1 340u 1 340.01u 0)
 bamp amp_drive 0 v = v(vout) * v(amp_state)
 bclamp clamp_drive 0 v = v(vout) * v(clamp_state)
 bdiv div_drive 0 v = v(vout) * v(div_state)
-vobs obs_drive 0 0
+vobs_state obs_state 0 pwl(0 0 106u 0 106.01u 1 338u 1 338.01u 0)
+bobs obs_drive 0 v = v(vout) * v(obs_state)
 rl1 amp_drive amp_off 1k
 rl2 clamp_drive clamp 1k
 rl3 div_drive div_open 1k
@@ -45,7 +45,7 @@ ctester atest 0 100p
 cok vcore_ok 0 20f
 
 .save v(vout) v(vin) v(xdut.xcore.gate) i(vsink) i(vforce)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3
 .control
 * a 20 ns step limit avoids timestep failures of the test-path logic at its edges
 tran 20n 400u 0 20n
@@ -81,4 +81,5 @@ else
   echo "bypass: transient stopped early"
 end
 .endc
+.include build/stress/bantel.inc
 .end

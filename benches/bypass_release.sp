@@ -3,10 +3,8 @@ Bantel release of a forced VCORE with the test lines stuck high
 .include spice/bantel.spice
 .param iload=10u cload=100p
 
-* supply ramp with EN tied to it
-* the regulator starts at 1.6 V and VIN then rises to its corner value, because a start
-* at 3.6 V and 105 C stops the bandgap's transient with a timestep failure.
-vsup sup 0 pwl(0 0 20u 1.6 30u 1.6 40u {vdd})
+* supply ramp with EN tied to it; the regulator has settled long before the tester connects
+vsup sup 0 pwl(0 0 20u {vdd})
 rsup sup vin 0.5
 ren sup en 1k
 
@@ -41,7 +39,7 @@ ctester atest 0 100p
 cok vcore_ok 0 20f
 
 .save v(vout)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3
 .control
 tran 20n 220u 0 20n
 

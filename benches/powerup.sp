@@ -24,7 +24,7 @@ ctester atest 0 100p
 cok vcore_ok 0 20f
 
 .save v(vout) v(vin)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3
 .csparam tramp={tramp}
 .control
 * a deliberate offset on one input of the bandgap amplifier, for the offset rows
@@ -34,10 +34,14 @@ end
 let tstop = tramp + 100u
 tran 20n $&tstop 0 200n
 let tend = tstop - 10u
-meas tran vfinal avg v(vout) from=$&tend to=$&tstop
-let peak = vecmax(v(vout))
-echo "vout_v = $&vfinal"
-echo "vout_peak_v = $&peak"
+if time[length(time) - 1] ge (tstop - 0.1u)
+  meas tran vfinal avg v(vout) from=$&tend to=$&tstop
+  let peak = vecmax(v(vout))
+  echo "vout_v = $&vfinal"
+  echo "vout_peak_v = $&peak"
+else
+  echo "powerup: transient stopped early"
+end
 .endc
 .include build/stress/bantel.inc
 .end

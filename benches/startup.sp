@@ -27,22 +27,26 @@ ctester atest 0 100p
 cok vcore_ok 0 20f
 
 .save v(vout) v(en)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3
 .control
 * a deliberate offset on one input of the bandgap amplifier, for the offset rows
 if bgoffset <> 0
   alter @n.xdut.xbg.xm1.nsg13_lv_nmos[delvto] = $&bgoffset
 end
 tran 20n 170u
-meas tran vfinal avg v(vout) from=130u to=140u
-let after = (time ge 20u) and (time le 140u)
-let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
-let tlast = vecmax(time * after * outside)
-let settle = (tlast - 20u) * 1e6
-let peak = vecmax(v(vout))
-echo "vout_v = $&vfinal"
-echo "settle_us = $&settle"
-echo "vout_peak_v = $&peak"
+if time[length(time) - 1] ge 169.9u
+  meas tran vfinal avg v(vout) from=130u to=140u
+  let after = (time ge 20u) and (time le 140u)
+  let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
+  let tlast = vecmax(time * after * outside)
+  let settle = (tlast - 20u) * 1e6
+  let peak = vecmax(v(vout))
+  echo "vout_v = $&vfinal"
+  echo "settle_us = $&settle"
+  echo "vout_peak_v = $&peak"
+else
+  echo "startup: transient stopped early"
+end
 .endc
 .include build/stress/bantel.inc
 .end

@@ -128,3 +128,53 @@ Findings on the plan
      - ``selft=0`` on every npn13G2, at most 200 ns steps on the 1 ms ramp,
        faults on short rows, and the CI wall time recorded at each landing.
      - The CI run's wall time
+   * - 16
+     - Until the npn pair conducts, both inputs of the bandgap amplifier sit at
+       the same drop across R2, so a start-up that lets go once the zero-current
+       state is left can leave a part whose amplifier offset has the wrong sign
+       in that resistor-only state, with vref near 0.33 V at -40 C. The
+       start-up rows had no offset, and the operating-point rows can find the
+       good state without starting up.
+     - high
+     - The kick stays on until two npn13G2 units that mirror the Q1 bank carry
+       current, and only then lets go. Project rows start the whole circuit
+       from enable and from a VIN ramp with the bandgap amplifier's offset
+       set to 4 mV of either sign (3 sigma from the bandgap-alone sample
+       run), at both temperature ends.
+     - ``startup_offset``, ``powerup_offset``
+   * - 17
+     - In bypass with VCORE forced to 0.9 V at VIN 3.6 V, a core reset sent
+       the controller back to normal mode at once: AMP_OFF, CLAMP and
+       DIV_OPEN fell together, the amplifier saw fb at 0.75 V against a 1.0 V
+       reference and drove the pass device into the tester far above 5 mA.
+     - high
+     - For the controller, which is not built yet: it is reset from
+       ``vcore_ok`` alone, never from the core's ``por_n``, and a ``por_n``
+       pulse during bypass is a case of its bench. Until then the case stands
+       on the pending list.
+     - The controller's bench (not built)
+   * - 18
+     - Junction stress was measured only in the power-up bench, with EN tied
+       high, so nodes biased from branches that EN turns off, and the enable,
+       disable and bypass transitions, were never measured.
+     - high
+     - The same stress figure is taken in the start-up bench, from a settled
+       EN-low state through enable and disable, and in the bypass bench
+       through entry, the forced sweep, exit and release. The first start-up
+       runs found the drain of the VCORE detector's lv sense device at 1.85 V
+       while VOUT was still below the trip, lifted by its cascode's leakage;
+       a diode from that drain to VOUT and a pull-down while disabled hold it
+       below 1.5 V.
+     - ``startup_stress``, ``bypass_stress``, ``junction_stress``
+   * - 19
+     - No figure covered ATEST, so a switch that never closed met every row.
+       Behind the switch the bandgap's output resistance of about 0.8 Mohm
+       read 8.3 mV low into the tester's 100 Mohm.
+     - medium
+     - The tester's load on ATEST is stated as 100 Mohm with 100 pF. The
+       bandgap's output branch carries four units into a quarter of R3, and
+       its filter resistor is 20 kohm, so the output resistance is about a
+       quarter; the regulator's own filtering moved into a soft-start filter
+       at the amplifier's reference input. A project row holds ATEST to
+       within 3 mV of the unloaded reference in observe mode.
+     - ``atest_observe``

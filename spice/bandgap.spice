@@ -3,7 +3,7 @@
 * current mirror
 xmirror_a na pg vin vin sg13_hv_pmos w=48u l=12u ng=8 ; eight units at half length, density ratio 64
 xmirror_b nb pg vin vin sg13_hv_pmos w=12u l=24u ; unit, large for matching to output
-xmirror_out vraw pg vin vin sg13_hv_pmos w=12u l=24u ; unit
+xmirror_out vraw pg vin vin sg13_hv_pmos w=48u l=24u ng=4 ; four units into a quarter of R3: the same vref at a quarter of the output resistance, for the tester's load on ATEST
 xmirror_tail nbias pg vin vin sg13_hv_pmos w=6u l=24u ; half unit
 xmirror_cascode vc pg vin vin sg13_hv_pmos w=3u l=24u ; quarter unit
 xpg_off pg en vin vin sg13_hv_pmos w=1u l=0.5u
@@ -143,9 +143,15 @@ xstack vc vc s1 vss sg13_hv_nmos w=4u l=2u ; denser than the cascodes
 xstack_lv s1 s1 tail vss sg13_lv_nmos w=1u l=2u ; with the density step, about 0.2 V across each lv pair device
 
 * start-up sense
-xsense1 sense na vss vss npn13G2 Nx=1 selft=0 ; conducts only once q1 does
-xsense2 sense na vss vss npn13G2 Nx=1 selft=0
-xsense_cascode kick vc sense vss sg13_hv_nmos w=2u l=1u ; keeps the sense collectors near vc less a threshold
+* The sense collector sits at vc less a threshold under its cascode and feeds a PMOS diode,
+* so the npn never saturates; a saturated sense npn stalled the simulator at -40 C and
+* would draw base current from na. The mirrored current takes the kick down.
+xsense1 sense na vss vss npn13G2 Nx=1 selft=0 ; one unit against the twelve of Q1, conducts only once Q1 does
+xsense_cascode sense_pd vc sense vss sg13_hv_nmos w=2u l=1u ; keeps the sense collector near vc less a threshold
+xsense_pdiode sense_pd sense_pd vin vin sg13_hv_pmos w=1u l=2u ; takes the sense current, about 1 uA
+xsense_pmirror sense_nd sense_pd vin vin sg13_hv_pmos w=1u l=2u ; 1:1 copy
+xsense_ndiode sense_nd sense_nd vss vss sg13_hv_nmos w=1u l=2u
+xkick_off kick sense_nd vss vss sg13_hv_nmos w=8u l=2u ng=2 ; eight copies: the start-up pull-up grows to a few uA at 3.6 V and must still lose
 xkick pg kick ks vss sg13_hv_nmos w=10u l=1u
 xr_kick ks vss vss rppd w=0.5u l=385u ; about 3 uA at every corner
 
@@ -154,11 +160,14 @@ xvc_off vc enb vss vss sg13_hv_nmos w=1u l=0.5u
 xbias_off nbias enb vss vss sg13_hv_nmos w=1u l=0.5u
 xd1_off d1 enb vss vss sg13_hv_nmos w=1u l=0.5u
 xd2_off d2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsense_off sense enb vss vss sg13_hv_nmos w=1u l=0.5u ; the sense branch has no current while disabled, so its nodes are pinned
+xsense_pd_off sense_pd en vin vin sg13_hv_pmos w=1u l=0.5u
+xsense_nd_off sense_nd enb vss vss sg13_hv_nmos w=1u l=0.5u
 
 * output and filter
-xr3 vraw vss vss rppd w=1u l=2775u
-xfilter vraw vref vss rppd w=1u l=385u
-xcfilter vref vss cap_cmim w=13u l=13u ; r3 adds to the filter resistance
+xr3 vraw vss vss rppd w=1u l=694u ; a quarter of the 2775 squares that one unit would need, about 180 kohm
+xfilter vraw vref vss rppd w=1u l=77u ; about 20 kohm: the amplifier's own soft-start filter does the filtering, and ATEST sees this resistance
+xcfilter vref vss cap_cmim w=13u l=13u ; about 0.25 pF, decouples vref from the switches' edges
 
 * wire loads
 xw_na na vss cparasitic c=20f

@@ -2,7 +2,13 @@
 
 * input pair
 xin_fb mirror fb tail vss sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion, offset
-xin_ref gate ref tail vss sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion, offset
+xin_ref gate ref_soft tail vss sg13_hv_nmos w=40u l=2u ng=4 $ weak inversion, offset
+* reference soft start
+* 1 Mohm and 2 pF, about 2 us: the bandgap overshoots by up to 0.17 V for about 1 us when
+* it starts during a fast VIN ramp, and VOUT would follow it. The gate draws no current,
+* so the filter adds no DC error, and it lies outside the regulator's loop.
+xr_soft ref ref_soft vss rppd w=0.5u l=1920u $ 1 Mohm
+xc_soft ref_soft vss cap_cmim w=36u l=36u $ 2 pF
 
 * mirror load
 * the mirror must carry the largest tail that the replica can ask for at 1.6 V

@@ -1,6 +1,7 @@
 .subckt power_stage vin vss vout gate fb irep clampon clamponb divon divonb
-* the tap sits at vref_nominal/vout_nominal of vout
-.param vref_nominal=1.0083 vout_nominal=1.2 divider_length=1700u
+* the tap sits at vref_nominal/vout_nominal of vout; vref_nominal centres VOUT at tt, 3.3 V,
+* 27 C: with 1.0083 the start-up bench read 1.1974 V
+.param vref_nominal=1.0061 vout_nominal=1.2 divider_length=1700u
 
 * pass device and replica
 xpass vout gate vin vin sg13_hv_pmos w=2500u l=0.5u ng=250 $ gm for undershoot, 5 mA at ss
@@ -17,8 +18,9 @@ xdiv_n divider_ground divon vss vss sg13_hv_nmos w=40u l=0.45u ng=4 $ small drop
 xdiv_p divider_ground divonb vss vin sg13_hv_pmos w=4u l=0.45u ng=1 $ completes gate
 
 * gate clamp
-xclamp_p gate clamponb vin vin sg13_hv_pmos w=20u l=0.5u ng=2 $ beats 20 uA pull-down
-xclamp_n gate clampon vin vss sg13_hv_nmos w=4u l=0.5u ng=1 $ completes gate
+xclamp_p clamp_d clamponb vin vin sg13_hv_pmos w=20u l=0.5u ng=2 $ beats 20 uA pull-down
+xclamp_n clamp_d clampon vin vss sg13_hv_nmos w=4u l=0.5u ng=1 $ completes gate
+xr_clamp clamp_d gate vss rppd w=0.5u l=58u $ 30 kohm: the gate rises at about 20 uA at disable, so the Miller capacitor cannot lift VOUT
 
 * wire loads
 xw_gate gate vss cparasitic c=200f

@@ -31,6 +31,7 @@ xsense sense_source vout sense_degen vss sg13_lv_nmos w=0.5u l=50u $ long, risin
 xsense_diode sense_degen sense_degen sense_low vss sg13_lv_nmos w=20u l=1u $ wide diode, falls with temperature
 xsense_degen sense_low vss vss rppd w=0.5u l=1500u $ ratio to xdegen sets the drop
 xsense_cascode sense bias_c sense_source vss sg13_hv_nmos w=10u l=0.5u $ wide, leaves drain room for xsense
+xsource_clamp sense_source sense_source vout vss sg13_lv_nmos w=0.5u l=1u $ while VOUT is below the trip, the cascode's leakage would lift the sense drain above bias_c; this diode holds it a threshold above VOUT, and is off in operation
 xpull sense mirror vin vin sg13_hv_pmos w=1u l=4u $ one unit of reference current
 xpull_extra extra mirror vin vin sg13_hv_pmos w=1u l=30u $ about 0.15 unit, the hysteresis
 xhysteresis sense ok_h extra vin sg13_hv_pmos w=1u l=0.4u
@@ -42,6 +43,7 @@ xoff_c bias_c enable_b vss vss sg13_hv_nmos w=0.3u l=0.45u
 xoff_p mirror en vin vin sg13_hv_pmos w=0.3u l=0.4u
 xoff_sense sense en vin vin sg13_hv_pmos w=0.3u l=0.4u
 xoff_kick kick enable_b vss vss sg13_hv_nmos w=0.3u l=0.45u
+xoff_source sense_source enable_b vss vss sg13_hv_nmos w=0.3u l=0.45u $ holds the sense drain low while disabled, else cascode leakage lifts it towards VIN
 
 * output
 xok_p ok_h sense vin vin sg13_hv_pmos w=0.6u l=0.4u

@@ -15,6 +15,11 @@ load across the same 0.8 Mohm, about 8 mV.
 
 ## Fix
 
-The bench now reads ATEST 1 ms after closing, which gives -8.2 mV at tt and -7.4 mV at fast
-(schematic). The remaining error belongs to the reference's output resistance. A buffer or a
-lower-resistance output stage in the bandgap would remove it, and the tgate needs no change.
+The bench first read ATEST 1 ms after closing, which gave -8.2 mV at tt and -7.4 mV at fast
+(schematic). The remaining error belonged to the reference's output resistance, so the
+bandgap's output stage changed and the tgate did not: the output mirror now carries four
+units into a quarter of R3 (the same vref), and the filter resistor fell from about 100 to
+20 kohm, since the regulator's own filtering moved to a soft-start filter at the amplifier's
+reference input. The output resistance is about 0.2 Mohm, the bench reads 300 us after
+closing, and `signoff sim signoff/bantel.toml atest --corner tt` printed -2.13 to -1.99 mV
+at the four supply and temperature ends (schematic), inside the 3 mV of the project's row.
