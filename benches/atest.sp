@@ -38,7 +38,7 @@ ctester atest 0 100p
 cok vcore_ok 0 20f
 
 .save v(xdut.vref) v(atest)
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
 * the bandgap's output resistance is about 0.2 Mohm, so ATEST settles into the tester's
 * 100 pF with a time constant near 20 us. The closed reading is taken 300 us after closing.

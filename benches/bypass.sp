@@ -45,7 +45,7 @@ ctester atest 0 100p
 cok vcore_ok 0 20f
 
 .save v(vout) v(vin) v(xdut.xcore.gate) i(vsink) i(vforce)
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
 * a 20 ns step limit avoids timestep failures of the test-path logic at its edges
 tran 20n 400u 0 20n

@@ -26,7 +26,7 @@ cload vout 0 100p
 rtester atest 0 100meg
 
 .save v(vout) v(xdut.vref) v(xdut.xcore.fb)
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
 tran 100n 130u
 if time[length(time) - 1] ge 129.9u

@@ -26,7 +26,7 @@ rtester atest 0 100meg
 cok vcore_ok 0 20f
 
 .save v(vout)
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
 tran 10n 130u
 let finished = time[length(time) - 1] gt 129.9u

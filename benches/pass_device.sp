@@ -21,7 +21,7 @@ xrep_load irep irep 0 0 sg13_hv_nmos w=4u l=4u ng=1
 * output held by the tester
 vforce vout 0 {vdd - 0.35}
 
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
 * off-current, gate at VIN
 dc vforce 0.9 1.32 0.02

@@ -24,7 +24,7 @@ ctester atest 0 100p
 cok vcore_ok 0 20f
 
 .save v(vout) v(vin)
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .csparam tramp={tramp}
 .control
 * a deliberate offset on one input of the bandgap amplifier, for the offset rows

@@ -1,11 +1,14 @@
 .subckt bandgap vin vss en enb kick vref
 
 * current mirror
-xmirror_a na pg vin vin sg13_hv_pmos w=48u l=12u ng=8 ; eight units at half length, density ratio 64
-xmirror_b nb pg vin vin sg13_hv_pmos w=12u l=24u ; unit, large for matching to output
-xmirror_out vraw pg vin vin sg13_hv_pmos w=48u l=24u ng=4 ; four units into a quarter of R3: the same vref at a quarter of the output resistance, for the tester's load on ATEST
-xmirror_tail nbias pg vin vin sg13_hv_pmos w=6u l=24u ; half unit
-xmirror_cascode vc pg vin vin sg13_hv_pmos w=3u l=24u ; quarter unit
+* the unit is 48u/24u: at 1.4 uA its overdrive is about 0.2 V, so the output branch keeps
+* its saturation with vraw at 1.0 V from VIN of 1.6 V at ss and -40 C; a 12u/24u unit left
+* it at the edge, and the reference's PSRR at 1 kHz there was 33 dB
+xmirror_a na pg vin vin sg13_hv_pmos w=192u l=12u ng=8 ; eight units at half length, density ratio 64
+xmirror_b nb pg vin vin sg13_hv_pmos w=48u l=24u ng=2 ; unit, large for matching to output
+xmirror_out vraw pg vin vin sg13_hv_pmos w=192u l=24u ng=8 ; four units into a quarter of R3: the same vref at a quarter of the output resistance, for the tester's load on ATEST
+xmirror_tail nbias pg vin vin sg13_hv_pmos w=24u l=24u ; half unit
+xmirror_cascode vc pg vin vin sg13_hv_pmos w=12u l=24u ; quarter unit
 xpg_off pg en vin vin sg13_hv_pmos w=1u l=0.5u
 xcompensation pg vin cap_cmim w=25u l=25u ; dominant pole
 

@@ -18,8 +18,30 @@ nothing.
 
 ## Fix
 
-Tighter tolerances, never looser ones: chgtol=1e-16 (default 1e-14) and trtol=3 (default 7),
-in every bench and in the sign-off configuration's options. With chgtol alone the start-up
-runs passed and one power-up run still failed; with trtol=3 as well, both failing decks run
-to the end. A tighter gmin alone did not help. A looser abstol or vntol was not taken, because the leakage and offset
-figures are in the nA and mV range.
+Tighter tolerances, never looser ones, in every bench and in the sign-off configuration's
+options: chgtol=1e-16 (default 1e-14), trtol=3 (default 7) and abstol=1e-14 (default 1e-12).
+With chgtol alone the start-up runs passed and one power-up run still failed; with trtol=3 as
+well, both failing decks ran to the end (a tighter gmin alone did not help). A later power-up
+run at tt, -40 C, with a 1 ms ramp to 1.6 V still stopped at VIN of 0.65 V with every
+npn13G2 node at zero; a tighter abstol, vntol or gmin each let it run on, and abstol=1e-14 was
+taken. A looser abstol or vntol was not taken, because the leakage and offset figures are in
+the nA and mV range.
+
+The first full sign-off run with these still lost 10 of 270 dc runs: eight at tt, -40 C, where
+the operating point at VIN = 0 failed (every node of the off circuit has almost no conductance
+at -40 C), and two during the transient. The options now also hold rshunt=1e12, a 1 Tohm
+resistor from every node to ground, about 1 pA at 1 V, far below every current that a row
+measures (the smallest, the bypass current, is some tens of nA). The three failing decks,
+rerun alone, then ran to the end.
+
+The next full run still lost 6 of the first 180 dc runs, all at -40 C, each with the bandgap
+settled and its sense npn out of saturation, 0.3 to 1.3 us after the ramp to 3.3 V. Of
+reltol=1e-5, vntol=1e-7, trtol=1, chgtol=1e-18, gmin=1e-15 and maxord=2, only vntol=1e-7
+(default 1e-6) and gmin=1e-15 let the first of them run on; with vntol=1e-7 three of them,
+rerun alone, ran to the end, and it is in the options now. The remaining steady-state failures
+are in the npn13G2 model's evaluation at -40 C rather than in a circuit state: the nodes do not
+move while the step collapses.
+
+Part of the trouble was a circuit state, not tolerances: the bandgap's start-up sense npn sat
+in hard saturation (see the note on the bandgap's start-up sense), and the failures after the
+bandgap had settled went away with that fix.

@@ -11,3 +11,17 @@ The reference is the limit. In the same run at tt, 1.6 V, 105 C, the ripple on `
 ## Fix attempts
 
 A low-pass filter between the reference and the amplifier's input was considered and not taken. To gain even 3 dB at 1 kHz the corner must sit near 1 kHz, which needs about 16 Mohm with 10 pF. In rppd that is tens of millimetres of resistor, and the 160 us time constant would also break the 50 us start-up of the specification. The row stays unmet in this block, and its best figure is 39.5 dB (fast, 1.6 V, 105 C). The reference's own rejection at low supply and high temperature has to rise by about 2 dB to meet it.
+
+## Attempt: wider bandgap mirror
+
+Seen next: after the start-up sense changed, the psrr bench at slow, 1.6 V, -40 C printed
+31.5 dB with 0 pF and 38.9 dB with 100 pF. A rerun of that corner (0 pF) that also printed
+the ripple on the reference gave 33.3 dB on `vref`, so the reference was again the limit,
+now at the cold end. Its output branch holds vraw at 1.0 V with 0.6 V left from VIN, and the
+12u/24u mirror unit needed about 1.18 V of gate drive there, which left that branch at the
+edge of saturation.
+
+The mirror unit is now 48u/24u (four times the width, the same length, four times the area,
+so its matching also improves). The same rerun then gave 40.9 dB on `vref` and 38.6 dB at the
+output, still 1.4 dB short. The full sign-off run after this change holds the figures at
+every corner.

@@ -1,5 +1,7 @@
 # Bandgap mismatch and spread
 
+This record was made before the bandgap's output branch became four mirror units into a quarter of R3, and before its start-up sense changed to one unsaturated unit; it has not been rerun since. The whole regulator's 30-sample rows (`vout_low_3sigma`, `vout_high_3sigma`) cover the current circuit.
+
 All figures come from the schematic, bench bg_alone (the start-up, bandgap and bias reference alone, enabled at 1 us, vref loaded by 1 pF and 10 GOhm). The sample runs used `signoff sim signoff/bantel.toml bg_alone --corner CORNER --samples 30` with the default seeds 1 to 30, at each corner's own supply and temperature.
 
 ## Samples
