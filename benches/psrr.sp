@@ -38,7 +38,9 @@ cok vcore_ok 0 20f
 + v(xdut.xcore.fb)=1.0083 v(xdut.xcore.gate)={vdd-0.6} v(xdut.xcore.xamp.mirror)={vdd-0.6}
 + v(xdut.xcore.xamp.tail)=0.38 v(xdut.xcore.irep)=0.62
 
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7 itl1=1000
+* vntol stays at its default here: with 1e-7 the operating point's transient fallback at slow,
+* 1.6 V, -40 C ran for more than 15 minutes, and with 1e-6 it takes under 2
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6 itl1=1000
 .control
 * The operating point tries Newton with gmin and source stepping first. Where that fails
 * (slow, 1.6 V, -40 C), it falls back to a transient from zero with the supplies ramped
