@@ -26,7 +26,7 @@ A current-mode bandgap on an npn13G2 pair sets a reference of about 1.0 V. A sin
 
 ## Results
 
-Figures from `signoff run signoff/bantel.toml` on 2026-12-24 (the full sign-off run behind the pending list of this commit), all from the schematic: no block is drawn or extracted yet. Rows that the run could not measure at every corner, or that are unmet, are listed in `signoff/pending` with their best figures. The verdict of that run was SIGNOFF FAIL only because these three rows were not yet on the pending list; the stretch rows (PSRR at 100 kHz, best 17.5 dB; amplifier offset sigma) are printed and gate nothing.
+Figures from `signoff run signoff/bantel.toml` on 2026-12-24 (the full sign-off run behind the pending list of this commit), all from the schematic: no block is drawn or extracted yet. Rows that the run could not measure at every corner, or that are unmet, are listed in `signoff/pending` with their best figures. The verdict of that run was SIGNOFF FAIL only because these three rows were not yet on the pending list; the stretch rows are printed and gate nothing: PSRR at 100 kHz is unmet (17.5 to 20.8 dB against 26 dB), and the amplifier's offset sigma was not measured, because one of its 30 sample runs stopped with the same timestep failure (the 264 dc sample runs that ran give a sigma of about 1.7 mV, against 3 mV).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

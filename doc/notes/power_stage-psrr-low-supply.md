@@ -23,5 +23,10 @@ edge of saturation.
 
 The mirror unit is now 48u/24u (four times the width, the same length, four times the area,
 so its matching also improves). The same rerun then gave 40.9 dB on `vref` and 38.6 dB at the
-output, still 1.4 dB short. The full sign-off run after this change holds the figures at
-every corner.
+output, still 1.4 dB short, in a rerun whose operating point came from the transient
+fallback. The full sign-off run of 2026-12-24 with the whole change (schematic) printed 35.2 dB
+(0 pF) and 37.3 dB (100 pF) at slow, 1.6 V, -40 C, 40.2 and 41.7 dB at fast, 1.6 V, -40 C, and
+at least 43.3 dB at every other corner. At that corner the figure moves by several dB with
+small differences in the operating point, a sign that the output branch is still near the edge
+of saturation. The row stays pending with 35.2 dB as its best figure at its worst corner; this
+is the first recorded attempt.
