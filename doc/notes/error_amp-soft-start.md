@@ -19,4 +19,5 @@ A soft-start filter at the error amplifier's reference input, 1 Mohm of rppd and
 cap_cmim (about 2 us), outside the regulator's loop. The input pair's gate draws no current,
 so it adds no DC error, and it also filters the reference above about 80 kHz. The rerun at
 tt printed a highest power-up peak of 1.198 V over all ramps, supplies, temperatures and
-offsets (schematic). The start-up time at tt stays under 10 us.
+offsets (schematic). The filter lengthens the start-up: the full sign-off run of 2026-12-24
+printed at most 23.0 us from enable to within 2 % (slow, 1.6 V, 105 C), against 50 us.
