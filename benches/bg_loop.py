@@ -70,6 +70,35 @@ def split_node(lines, node, drivers):
     return result
 
 
+def parse_limits(text):
+    """NODE=LOW:HIGH entries, comma separated; either bound may be left empty."""
+    limits = []
+    for entry in filter(None, (part.strip() for part in text.split(","))):
+        node, equals, bounds = entry.partition("=")
+        low, colon, high = bounds.partition(":")
+        if not (node and equals and colon) or not (low or high):
+            raise LoopError(f"state limit {entry!r} is not NODE=LOW:HIGH")
+        try:
+            limits.append((node, float(low) if low else None, float(high) if high else None))
+        except ValueError:
+            raise LoopError(f"state limit {entry!r} has a bound that is not a number") from None
+    return limits
+
+
+def check_state(log, limits):
+    """Each limited node's operating-point voltage, as echoed by the deck, must lie inside its limits."""
+    found = dict(re.findall(r"(?m)^state (\S+) (\S+)$", log))
+    for node, low, high in limits:
+        if node not in found:
+            raise LoopError(f"no operating point for {node}")
+        try:
+            value = float(found[node])
+        except ValueError:
+            raise LoopError(f"operating point of {node} reads {found[node]!r}") from None
+        if (low is not None and value < low) or (high is not None and value > high):
+            raise LoopError(f"{node} is at {value:.4g} V, outside {low}..{high} V, so the circuit is not in its running state")
+
+
 def read_table(path, columns):
     rows = []
     for line in pathlib.Path(path).read_text().splitlines():
@@ -134,6 +163,10 @@ DECK = """loop gain at {node}
 .include "{cells}"
 {bench}
 .control
+* Newton alone: a transient snapshot would not be a settled operating point
+optran 1 1 1 0 10u 0
+op
+{state}
 ac dec 40 {start} {stop}
 wrdata {folder}/voltage.txt v({drive}) v({node}) i({vinject})
 alter {vinject} acmag=0
@@ -145,13 +178,15 @@ wrdata {folder}/current.txt v({drive}) v({node}) i({vinject})
 """
 
 
-def run(netlist, header, folder, cell, node, drivers, bench, path, start, stop):
+def run(netlist, header, folder, cell, node, drivers, bench, path, start, stop, limits=()):
     folder, header = pathlib.Path(folder).resolve(), pathlib.Path(header).resolve()
     text = pathlib.Path(netlist).read_text()
     lines = split_node(subcircuit(text, cell), node, drivers)
     others = re.sub(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", "", text)
     (folder / "cells.spice").write_text(others + "\n" + "\n".join(lines) + "\n")
-    deck = DECK.format(node=f"{path}.{node}", drive=f"{path}.{node}_drive", vinject=f"v.{path}.vinject",
+    state = "\n".join(f"let state_{index} = v({name})\necho state {name} $&state_{index}"
+                      for index, (name, _, _) in enumerate(limits))
+    deck = DECK.format(node=f"{path}.{node}", state=state, drive=f"{path}.{node}_drive", vinject=f"v.{path}.vinject",
                        iinject=f"i.{path}.iinject", header=header, cells=folder / "cells.spice",
                        bench=pathlib.Path(bench).read_text(), folder=folder, start=start, stop=stop)
     (folder / "loop.sp").write_text(deck)
@@ -159,6 +194,7 @@ def run(netlist, header, folder, cell, node, drivers, bench, path, start, stop):
     (folder / "loop.log").write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"(?m)^(Error|error:)|simulation\(s\) aborted|no such vector", done.stdout + done.stderr):
         raise LoopError(f"ngspice failed; see {folder / 'loop.log'}")
+    check_state(done.stdout, limits)
     points = loop_gain(read_table(folder / "voltage.txt", 3), read_table(folder / "current.txt", 3))
     return margin(points)
 
@@ -170,6 +206,9 @@ def main():
     parser.add_argument("--drivers", required=True, help="instances on the driving side, comma separated")
     parser.add_argument("--bench", required=True, help="netlist lines that bias the cell")
     parser.add_argument("--path", required=True, help="the cell's instance name in the bench")
+    parser.add_argument("--require", default="vref=0.9:1.1,kick=:0.1",
+                        help="NODE=LOW:HIGH limits on the bench's operating point, comma separated; "
+                             "the default holds the bandgap in its running state with the start-up kick off")
     parser.add_argument("--start", default="1")
     parser.add_argument("--stop", default="1e9")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -180,7 +219,8 @@ def main():
         parser.error("give --netlist, --header and --folder, or run under signoff")
     try:
         frequency, phase = run(options.netlist, options.header, options.folder, options.cell, options.node,
-                               options.drivers.split(","), options.bench, options.path, options.start, options.stop)
+                               options.drivers.split(","), options.bench, options.path, options.start, options.stop,
+                               parse_limits(options.require))
     except (LoopError, OSError, ValueError) as error:
         print(f"bg_loop: {error}", file=sys.stderr)
         return 1

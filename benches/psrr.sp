@@ -3,8 +3,10 @@ Bantel supply rejection at 1 mA
 .include spice/bantel.spice
 .param cload=100p
 
-* supply with the ac stimulus
-vsup sup 0 dc {vdd} ac 1
+* supply ramp and the two tones
+vsup ramp 0 pwl(0 0 10u {vdd})
+btone sup ramp v = 20m * (sin(2 * pi * 1e5 * (time - 90u)) * (time > 90u) * (time < 140u)
++ + sin(2 * pi * 1e3 * (time - 150u)) * (time > 150u) * (time < 1.15m))
 rsup sup vin 0.5
 ren vin en 1k
 
@@ -23,56 +25,70 @@ cload vout 0 {cload}
 rtester atest 0 100meg
 cok vcore_ok 0 20f
 
-* operating-point hints
-* The reference has a zero-current state and the logic has latches, so the enabled state
-* is suggested here. The hints only seed the first iteration.
-.nodeset v(vout)=1.2 v(vcore_ok)=1.2
-+ v(xdut.vref)=1.0083 v(xdut.xbg.vraw)=1.0083 v(xdut.xbg.pg)={vdd-1.0}
-+ v(xdut.xbg.na)=0.65 v(xdut.xbg.nb)=0.65 v(xdut.xbg.nb2)=0.5 v(xdut.xbg.tail)=0.5
-+ v(xdut.xbg.d1)=0.8 v(xdut.xbg.d2)=0.8 v(xdut.xbg.l1)={vdd-0.6} v(xdut.xbg.l2)={vdd-0.6}
-+ v(xdut.xbg.nbias)=0.6 v(xdut.xbg.nsink)=0.6 v(xdut.xbg.vc)=1.4 v(xdut.kick)=0
-+ v(xdut.xbias.pgb)={vdd-0.85} v(xdut.xbias.ng)=0.55 v(xdut.ibias)=0.65 v(xdut.xbias.sx)=0
-+ v(xdut.bias_ok)={vdd} v(xdut.bgen)={vdd} v(xdut.bgenb)=0 v(xdut.vcore_ok_h)={vdd}
-+ v(xdut.ampen)={vdd} v(xdut.ampenb)=0 v(xdut.clampon)=0 v(xdut.clamponb)={vdd}
-+ v(xdut.divon)={vdd} v(xdut.divonb)=0 v(xdut.aton)=0 v(xdut.atonb)={vdd}
-+ v(xdut.xcore.fb)=1.0083 v(xdut.xcore.gate)={vdd-0.6} v(xdut.xcore.xamp.mirror)={vdd-0.6}
-+ v(xdut.xcore.xamp.tail)=0.38 v(xdut.xcore.irep)=0.62
-
-* vntol stays at its default here: with 1e-7 the operating point's transient fallback at slow,
-* 1.6 V, -40 C ran for more than 15 minutes, and with 1e-6 it takes under 2
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6 itl1=1000
+* The rejection is taken from a transient rather than an ac analysis. Newton finds no
+* operating point at slow, 1.6 V, -40 C, and the transient fallback's snapshot there was not
+* settled: it gave 35.2 dB with 0 pF and 37.3 dB with 100 pF, which cannot differ at 1 kHz.
+* The regulator starts from the supply ramp, and once the output and reference have settled
+* VIN carries 5 periods at 100 kHz from 90 us, then one period at 1 kHz from 150 us. Each
+* tone is read from its own bin of the sampled waveforms. Both figures agree within 0.1 dB
+* with an ac analysis around a Newton point where one converges.
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6
 .control
-* The operating point tries Newton with gmin and source stepping first. Where that fails
-* (slow, 1.6 V, -40 C), it falls back to a transient from zero with the supplies ramped
-* over 20 us, which is how the circuit itself starts.
-optran 0 1 1 20n 60u 20u
-
-op
-let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3) and (v(xdut.vref) gt 0.9) and (v(xdut.vref) lt 1.1)
-
-ac dec 20 100 1meg
-if length(frequency) > 80
-  let rejection = -db(v(vout)/v(vin))
-  let f = real(frequency)
-  let k1 = 0
-  let k100 = 0
-  let k = 0
-  while k < length(f)
-    if f[k] le 1.0001e3
-      let k1 = k
-    end
-    if f[k] le 1.0001e5
-      let k100 = k
-    end
-    let k = k + 1
+save v(vout) v(xdut.vref) v(vin) v(xdut.kick)
+tran 50n 1.15m 0 1u
+set regulating = 0
+if time[length(time) - 1] ge 1.1499m
+  meas tran out_early find v(vout) at=70u
+  meas tran out_start find v(vout) at=88u
+  meas tran ref_early find v(xdut.vref) at=70u
+  meas tran ref_start find v(xdut.vref) at=88u
+  meas tran kick_start find v(xdut.kick) at=88u
+  meas tran out_end avg v(vout) from=150u to=1.15m
+  let settled = (abs(out_start - out_early) lt 0.1m) and (abs(ref_start - ref_early) lt 0.1m)
+  let inside = (out_start gt 1.152) and (out_start lt 1.248) and (ref_start gt 0.9) and (ref_start lt 1.1)
+  let kept = (out_end gt 1.152) and (out_end lt 1.248) and (kick_start lt 0.1)
+  if settled and inside and kept
+    set regulating = 1
+  else
+    echo "psrr: the output or reference was not settled and regulating before the tones"
   end
-  let at1k = rejection[k1]
-  let at100k = rejection[k100]
-  let ready = op1.regulating
-  if ready
-    echo "psrr_1k_db = $&at1k"
-    echo "psrr_100k_db = $&at100k"
-  end
+else
+  echo "psrr: transient stopped early"
+end
+
+if $regulating
+  linearize v(vout) v(xdut.vref) v(vin)
+  let burst = (time gt 89.99u) and (time lt 139.99u)
+  let tone = (time gt 149.99u) and (time lt 1.14999m)
+  let s100 = sin(2 * pi * 1e5 * (time - 90u))
+  let c100 = cos(2 * pi * 1e5 * (time - 90u))
+  let s1 = sin(2 * pi * 1e3 * (time - 150u))
+  let c1 = cos(2 * pi * 1e3 * (time - 150u))
+
+  * each waveform less its mean over the window, so a sample more or less at either end of a
+  * window leaves no dc in the bin
+  let in100 = v(vin) - mean(v(vin) * burst) / mean(burst)
+  let out100 = v(vout) - mean(v(vout) * burst) / mean(burst)
+  let ref100 = v(xdut.vref) - mean(v(xdut.vref) * burst) / mean(burst)
+  let in1 = v(vin) - mean(v(vin) * tone) / mean(tone)
+  let out1 = v(vout) - mean(v(vout) * tone) / mean(tone)
+  let ref1 = v(xdut.vref) - mean(v(xdut.vref) * tone) / mean(tone)
+
+  let in100_bin = sqrt(mean(in100 * s100 * burst)^2 + mean(in100 * c100 * burst)^2)
+  let out100_bin = sqrt(mean(out100 * s100 * burst)^2 + mean(out100 * c100 * burst)^2)
+  let ref100_bin = sqrt(mean(ref100 * s100 * burst)^2 + mean(ref100 * c100 * burst)^2)
+  let in1_bin = sqrt(mean(in1 * s1 * tone)^2 + mean(in1 * c1 * tone)^2)
+  let out1_bin = sqrt(mean(out1 * s1 * tone)^2 + mean(out1 * c1 * tone)^2)
+  let ref1_bin = sqrt(mean(ref1 * s1 * tone)^2 + mean(ref1 * c1 * tone)^2)
+
+  let psrr1k = 20 * log10(in1_bin / out1_bin)
+  let psrr100k = 20 * log10(in100_bin / out100_bin)
+  let vref1k = 20 * log10(in1_bin / ref1_bin)
+  let vref100k = 20 * log10(in100_bin / ref100_bin)
+  echo "psrr_1k_db = $&psrr1k"
+  echo "psrr_100k_db = $&psrr100k"
+  echo "vref_psrr_1k_db = $&vref1k"
+  echo "vref_psrr_100k_db = $&vref100k"
 end
 .endc
 .end

@@ -1,21 +1,28 @@
 .subckt bandgap vin vss en enb kick vref
 
 * current mirror
-* the unit is 48u/24u: at 1.4 uA its overdrive is about 0.2 V, so the output branch keeps
-* its saturation with vraw at 1.0 V from VIN of 1.6 V at ss and -40 C; a 12u/24u unit left
-* it at the edge, and the reference's PSRR at 1 kHz there was 33 dB
-xmirror_a na pg vin vin sg13_hv_pmos w=192u l=12u ng=8 ; eight units at half length, density ratio 64
-xmirror_b nb pg vin vin sg13_hv_pmos w=48u l=24u ng=2 ; unit, large for matching to output
-xmirror_out vraw pg vin vin sg13_hv_pmos w=192u l=24u ng=8 ; four units into a quarter of R3: the same vref at a quarter of the output resistance, for the tester's load on ATEST
-xmirror_tail nbias pg vin vin sg13_hv_pmos w=24u l=24u ; half unit
-xmirror_cascode vc pg vin vin sg13_hv_pmos w=12u l=24u ; quarter unit
+* Every ratio is built from whole units of w=32u l=32u (1.4 uA each): eight into branch A,
+* one into branch B and four into the output. Each branch has its own cascode, so the units
+* see the same drain voltage at every supply and vraw keeps its current at 1.6 V.
+* The cascodes share the units' gate. Sixteen times the unit's W/L, they leave each unit the
+* difference of the two gate drives, 0.25 V (slow) to 0.35 V (fast), about two saturation
+* voltages, and they follow pg through the start-up without a bias branch of their own.
+xmirror_a ca pg vin vin sg13_hv_pmos w=256u l=32u ng=8
+xmirror_b cb pg vin vin sg13_hv_pmos w=32u l=32u
+xmirror_out cout pg vin vin sg13_hv_pmos w=128u l=32u ng=4
+xcascode_a na pg ca ca sg13_hv_pmos w=256u l=2u ng=8
+xcascode_b nb pg cb cb sg13_hv_pmos w=32u l=2u
+xcascode_out vraw pg cout cout sg13_hv_pmos w=128u l=2u ng=4
+xmirror_tail nbias pg vin vin sg13_hv_pmos w=16u l=32u ; half unit
+xmirror_cascode vc pg vin vin sg13_hv_pmos w=8u l=32u ; quarter unit
 xpg_off pg en vin vin sg13_hv_pmos w=1u l=0.5u
-xcompensation pg vin cap_cmim w=25u l=25u ; dominant pole
+xcompensation pg vin cap_cmim w=75u l=75u
 
 * core
-xr2a na vss vss rppd w=1u l=363u
+* density ratio 56: 24 units at eight times the current of 168 units
+xr2a na vss vss rppd w=1u l=362.5u
 xr2b nb vss vss rppd w=1u l=2900u
-xr1 nb nb2 vss rppd w=1u l=787u
+xr1 nb nb2 vss rppd w=2u l=1462u ; wide for matching
 xq1_1 na na vss vss npn13G2 Nx=1 selft=0
 xq1_2 na na vss vss npn13G2 Nx=1 selft=0
 xq1_3 na na vss vss npn13G2 Nx=1 selft=0
@@ -28,6 +35,18 @@ xq1_9 na na vss vss npn13G2 Nx=1 selft=0
 xq1_10 na na vss vss npn13G2 Nx=1 selft=0
 xq1_11 na na vss vss npn13G2 Nx=1 selft=0
 xq1_12 na na vss vss npn13G2 Nx=1 selft=0
+xq1_13 na na vss vss npn13G2 Nx=1 selft=0
+xq1_14 na na vss vss npn13G2 Nx=1 selft=0
+xq1_15 na na vss vss npn13G2 Nx=1 selft=0
+xq1_16 na na vss vss npn13G2 Nx=1 selft=0
+xq1_17 na na vss vss npn13G2 Nx=1 selft=0
+xq1_18 na na vss vss npn13G2 Nx=1 selft=0
+xq1_19 na na vss vss npn13G2 Nx=1 selft=0
+xq1_20 na na vss vss npn13G2 Nx=1 selft=0
+xq1_21 na na vss vss npn13G2 Nx=1 selft=0
+xq1_22 na na vss vss npn13G2 Nx=1 selft=0
+xq1_23 na na vss vss npn13G2 Nx=1 selft=0
+xq1_24 na na vss vss npn13G2 Nx=1 selft=0
 xq2_1 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
 xq2_2 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
 xq2_3 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
@@ -124,53 +143,133 @@ xq2_93 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
 xq2_94 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
 xq2_95 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
 xq2_96 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_97 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_98 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_99 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_100 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_101 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_102 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_103 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_104 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_105 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_106 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_107 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_108 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_109 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_110 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_111 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_112 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_113 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_114 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_115 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_116 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_117 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_118 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_119 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_120 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_121 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_122 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_123 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_124 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_125 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_126 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_127 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_128 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_129 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_130 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_131 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_132 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_133 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_134 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_135 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_136 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_137 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_138 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_139 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_140 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_141 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_142 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_143 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_144 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_145 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_146 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_147 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_148 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_149 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_150 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_151 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_152 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_153 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_154 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_155 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_156 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_157 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_158 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_159 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_160 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_161 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_162 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_163 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_164 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_165 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_166 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_167 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
+xq2_168 nb2 nb2 vss vss npn13G2 Nx=1 selft=0
 
 * loop amplifier
-xM1 d1 nb tail vss sg13_lv_nmos w=40u l=5u ng=4 ; long channel, low offset
-xM2 d2 na tail vss sg13_lv_nmos w=40u l=5u ng=4
-xtail tail nbias vss vss sg13_hv_nmos w=8u l=4u ng=2 ; twice the reference
+* Each input-referred millivolt moves vref by about 5 mV, so the pair, the loads and the sink
+* are sized for offset. A larger input pair loads nb and costs phase margin.
+xM1 d1 nb tail vss sg13_lv_nmos w=80u l=10u ng=8
+xM2 d2 na tail vss sg13_lv_nmos w=80u l=10u ng=8
+xtail tail nbias vss vss sg13_hv_nmos w=8u l=4u ng=2
 xtail_ref nbias nbias vss vss sg13_hv_nmos w=4u l=4u
-xcascode1 l1 vc d1 vss sg13_hv_nmos w=10u l=1u ; holds d1 below 1.5 V
-xcascode2 l2 vc d2 vss sg13_hv_nmos w=10u l=1u
-xload1 l1 l1 vin vin sg13_hv_pmos w=16u l=4u ng=2 ; weak inversion for headroom at 1.6 V
-xload2 l2 l2 vin vin sg13_hv_pmos w=16u l=4u ng=2
-xsource pg l1 vin vin sg13_hv_pmos w=8u l=4u ; half of the load, for phase margin
-xmirror2 nsink l2 vin vin sg13_hv_pmos w=8u l=4u
-xsink_ref nsink nsink sink_ref_source vss sg13_hv_nmos w=4u l=8u
-xsink pg nsink sink_source vss sg13_hv_nmos w=4u l=8u
-xr_sink_ref sink_ref_source vss vss rppd w=0.5u l=960u ; about 0.15 V, cuts the sink offset fivefold
-xr_sink sink_source vss vss rppd w=0.5u l=960u
+xcascode1 l1 vc d1 vss sg13_hv_nmos w=20u l=2u ; holds d1 below 1.5 V
+xcascode2 l2 vc d2 vss sg13_hv_nmos w=20u l=2u
+xload1 l1 l1 vin vin sg13_hv_pmos w=48u l=12u ng=4
+xload2 l2 l2 vin vin sg13_hv_pmos w=48u l=12u ng=4
+xsource pg l1 vin vin sg13_hv_pmos w=48u l=12u ng=4
+xmirror2 nsink l2 vin vin sg13_hv_pmos w=48u l=12u ng=4
+xsink_ref nsink nsink sink_ref_source vss sg13_hv_nmos w=16u l=16u
+xsink pg nsink sink_source vss sg13_hv_nmos w=16u l=16u
+xr_sink_ref sink_ref_source vss vss rppd w=0.5u l=480u ; about 0.15 V
+xr_sink sink_source vss vss rppd w=0.5u l=480u
 
-* cascode bias
-xstack vc vc s1 vss sg13_hv_nmos w=4u l=2u ; denser than the cascodes
-xstack_lv s1 s1 tail vss sg13_lv_nmos w=1u l=2u ; with the density step, about 0.2 V across each lv pair device
+* amplifier cascode bias
+xstack vc vc s1 vss sg13_hv_nmos w=4u l=2u
+xstack_lv s1 s1 tail vss sg13_lv_nmos w=1u l=2u
 
 * start-up sense
-* The sense collector sits at vc less a threshold under its cascode and feeds a PMOS diode,
-* so the npn never saturates; a saturated sense npn stalled the simulator at -40 C and
-* would draw base current from na. The mirrored current takes the kick down.
-xsense1 sense na vss vss npn13G2 Nx=1 selft=0 ; one unit against the twelve of Q1, conducts only once Q1 does
-xsense_cascode sense_pd vc sense vss sg13_hv_nmos w=2u l=1u ; keeps the sense collector near vc less a threshold
-xsense_pdiode sense_pd sense_pd vin vin sg13_hv_pmos w=1u l=2u ; takes the sense current, about 1 uA
-xsense_pmirror sense_nd sense_pd vin vin sg13_hv_pmos w=1u l=2u ; 1:1 copy
+* The sense collector feeds a PMOS diode through its cascode, so the npn never saturates.
+xsense1 sense na vss vss npn13G2 Nx=1 selft=0 ; one unit against the 24 of Q1
+xsense_cascode sense_pd vc sense vss sg13_hv_nmos w=2u l=1u
+xsense_pdiode sense_pd sense_pd vin vin sg13_hv_pmos w=1u l=2u
+xsense_pmirror sense_nd sense_pd vin vin sg13_hv_pmos w=1u l=2u
 xsense_ndiode sense_nd sense_nd vss vss sg13_hv_nmos w=1u l=2u
-xkick_off kick sense_nd vss vss sg13_hv_nmos w=8u l=2u ng=2 ; eight copies: the start-up pull-up grows to a few uA at 3.6 V and must still lose
+xkick_off kick sense_nd vss vss sg13_hv_nmos w=8u l=2u ng=2 ; must beat the start-up pull-up at 3.6 V
+
+* kick
 xkick pg kick ks vss sg13_hv_nmos w=10u l=1u
-xr_kick ks vss vss rppd w=0.5u l=385u ; about 3 uA at every corner
+xr_kick ks vss vss rppd w=0.5u l=300u ; about 4 uA into the 50 pF of pg
 
 * disable
+* The cascode sources are held at VIN, so they need no charge when the units turn on. Left
+* floating, they were coupled to -0.8 V by pg's fall, and charging them held the core back
+* for 1.5 us while the kick went on, so vref overshot further (slow, 3.6 V, -40 C).
+xca_off ca en vin vin sg13_hv_pmos w=1u l=0.5u
+xcb_off cb en vin vin sg13_hv_pmos w=1u l=0.5u
+xcout_off cout en vin vin sg13_hv_pmos w=1u l=0.5u
 xvc_off vc enb vss vss sg13_hv_nmos w=1u l=0.5u
 xbias_off nbias enb vss vss sg13_hv_nmos w=1u l=0.5u
 xd1_off d1 enb vss vss sg13_hv_nmos w=1u l=0.5u
 xd2_off d2 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsense_off sense enb vss vss sg13_hv_nmos w=1u l=0.5u ; the sense branch has no current while disabled, so its nodes are pinned
+xsense_off sense enb vss vss sg13_hv_nmos w=1u l=0.5u ; no current while disabled, so the sense nodes are pinned
 xsense_pd_off sense_pd en vin vin sg13_hv_pmos w=1u l=0.5u
 xsense_nd_off sense_nd enb vss vss sg13_hv_nmos w=1u l=0.5u
 
 * output and filter
-xr3 vraw vss vss rppd w=1u l=694u ; a quarter of the 2775 squares that one unit would need, about 180 kohm
-xfilter vraw vref vss rppd w=1u l=77u ; about 20 kohm: the amplifier's own soft-start filter does the filtering, and ATEST sees this resistance
-xcfilter vref vss cap_cmim w=13u l=13u ; about 0.25 pF, decouples vref from the switches' edges
+xr3 vraw vss vss rppd w=2u l=1392u ; four units into a quarter of R3, about 180 kohm, for the tester's load on ATEST
+xfilter vraw vref vss rppd w=1u l=77u ; about 20 kohm
+xcfilter vref vss cap_cmim w=13u l=13u
 
 * wire loads
 xw_na na vss cparasitic c=20f

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
@@ -10,6 +11,8 @@ CASES = ROOT / "tests" / "cases" / "bg_loop"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bg_loop  # noqa: E402
+
+RUNNING = [("vref", 0.9, 1.1), ("kick", None, 0.1)]
 
 
 def expected_margin():
@@ -22,10 +25,10 @@ def expected_margin():
 
 
 class LoopGain(unittest.TestCase):
-    def measure(self, netlist, drivers=("rdriver",), node="out"):
+    def measure(self, netlist, drivers=("rdriver",), node="out", bench="two_pole_bench.inc", limits=()):
         with tempfile.TemporaryDirectory() as folder:
             return bg_loop.run(CASES / netlist, CASES / "header.spice", folder, "loop", node, list(drivers),
-                               CASES / "two_pole_bench.inc", "xloop", "1", "1e9")
+                               CASES / bench, "xloop", "1", "1e9", limits)
 
     def test_two_pole_loop(self):
         frequency, phase = self.measure("two_pole.spice")
@@ -48,6 +51,54 @@ class LoopGain(unittest.TestCase):
     def test_garbled_netlist_fails(self):
         with self.assertRaises(bg_loop.LoopError):
             self.measure("garbled.spice")
+
+    def test_running_state_accepted(self):
+        frequency, phase = self.measure("two_pole.spice", bench="running_bench.inc", limits=RUNNING)
+        crossing, margin = expected_margin()
+        self.assertAlmostEqual(phase, margin, delta=0.5)
+
+    def test_stopped_reference_refused(self):
+        with self.assertRaisesRegex(bg_loop.LoopError, "vref is at 0 V"):
+            self.measure("two_pole.spice", bench="stopped_bench.inc", limits=RUNNING)
+
+    def test_kick_on_refused(self):
+        with self.assertRaisesRegex(bg_loop.LoopError, "kick is at 1.5 V"):
+            self.measure("two_pole.spice", bench="kicking_bench.inc", limits=RUNNING)
+
+    def test_limits_hold_both_ends(self):
+        for low, high in ((1.01, 1.1), (0.9, 0.99)):
+            with self.assertRaises(bg_loop.LoopError):
+                self.measure("two_pole.spice", bench="running_bench.inc", limits=[("vref", low, high)])
+
+    def test_missing_state_node_fails(self):
+        with self.assertRaises(bg_loop.LoopError):
+            self.measure("two_pole.spice", bench="running_bench.inc", limits=[("nowhere", 0.9, 1.1)])
+
+    def test_garbled_limits_fail(self):
+        for text in ("vref=0.9", "vref=low:1.1", "=0.9:1.1", "vref=:"):
+            with self.assertRaises(bg_loop.LoopError):
+                bg_loop.parse_limits(text)
+        self.assertEqual(bg_loop.parse_limits("vref=0.9:1.1,kick=:0.1"), RUNNING)
+
+    def test_command_refuses_stopped_reference(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "bg_loop.py"), "--cell", "loop", "--node", "out",
+                                   "--drivers", "rdriver", "--bench", str(CASES / "stopped_bench.inc"), "--path", "xloop",
+                                   "--netlist", str(CASES / "two_pole.spice"), "--header", str(CASES / "header.spice"),
+                                   "--folder", folder], capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("pm_deg", done.stdout)
+        self.assertIn("vref", done.stderr)
+
+    def test_command_prints_running_margin(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "bg_loop.py"), "--cell", "loop", "--node", "out",
+                                   "--drivers", "rdriver", "--bench", str(CASES / "running_bench.inc"), "--path", "xloop",
+                                   "--netlist", str(CASES / "two_pole.spice"), "--header", str(CASES / "header.spice"),
+                                   "--folder", folder], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        printed = float(re.search(r"(?m)^pm_deg = (\S+)$", done.stdout).group(1))
+        self.assertAlmostEqual(printed, expected_margin()[1], delta=0.5)
 
     def test_command_exits_nonzero(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -30,3 +30,17 @@ at least 43.3 dB at every other corner. At that corner the figure moves by sever
 small differences in the operating point, a sign that the output branch is still near the edge
 of saturation. The row stays pending with 35.2 dB as its best figure at its worst corner; this
 is the first recorded attempt.
+
+## Attempt: cascoded mirror from whole units
+
+The bandgap's mirror is now whole units of w=32u l=32u, each branch under an hv PMOS cascode biased for about two saturation voltages across the unit (see the note on the bandgap's mirror cascodes). The output branch keeps 0.32 V across its cascode at slow, 1.6 V, -40 C, where it had been at the edge of saturation.
+
+## Measurement from a settled state
+
+The psrr bench could not reach an operating point by Newton at slow, 1.6 V, -40 C, with gmin or source stepping, and its transient fallback gave a snapshot that was not settled: the two figures of 35.2 dB (0 pF) and 37.3 dB (100 pF) came from such snapshots, and with the new mirror the same fallback printed 38.8 and 35.9 dB after 26 minutes. A 30-node set of hints let Newton converge at that one point, but it failed again when any hint moved, so hints were not kept.
+
+The bench now starts the regulator from a 10 us supply ramp and measures the rejection in the transient. Once VOUT and vref have moved by less than 0.1 mV over the 18 us before the tones, VIN carries 20 mV at 100 kHz for 5 periods and then at 1 kHz for one period, and each figure is read from the tone's own bin of the sampled waveforms. A run that has not settled, or that leaves the regulating window, prints no figure. At slow, 1.6 V, -40 C, 0 pF, the transient gives 51.19 dB at 1 kHz and 17.98 dB at 100 kHz, against 51.24 and 17.92 dB from an ac analysis around a Newton point reached with the full set of hints.
+
+## Result
+
+`signoff sim signoff/bantel.toml psrr --corner tt,slow,fast` (schematic, every supply and temperature end, 0 and 100 pF) gives at least 48.5 dB at 1 kHz (slow, 1.6 V, 105 C), and 0 and 100 pF now agree within 0.01 dB. The reference alone is rejected by at least 53.3 dB at 1 kHz (fast, 3.6 V, 105 C). The row is met. At 100 kHz the output gives 18.0 to 22.0 dB, still short of the stretch row's 26 dB, while the reference is at least 29.7 dB there, so the loop sets that figure.
