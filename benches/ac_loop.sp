@@ -1,4 +1,5 @@
 Bantel regulator loop gain by injection at the feedback input
+.include spice/ldo_core.spice
 .param iload=1m cload=100p
 
 * supply
@@ -27,14 +28,15 @@ rclamponb high clamponb 1k
 rdivon high divon 1k
 rdivonb low divonb 1k
 
-* the core, broken at fb
-xamp vin 0 ampen ampenb vref fb_amp gate ibias irep error_amp
-xpower vin 0 vout gate fb_divider irep clampon clamponb divon divonb power_stage
+* the core, broken between its divider tap and its amplifier input
+xcore vin 0 vout vref ibias ampen ampenb clampon clamponb divon divonb fb_divider fb_amp ldo_core
 vinject fb_amp fb_divider dc 0 ac 1
 iinject 0 fb_divider dc 0 ac 0
 
 * core load
-iload vout 0 {iload}
+* The sink follows tanh below 0.1 V, so VOUT stays off negative values while an operating
+* point from the transient ramps the supplies; at 1.2 V it is a plain current sink.
+bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
 cload vout 0 {cload}
 
 * operating-point hints
@@ -45,56 +47,84 @@ cload vout 0 {cload}
 + v(xbg.d1)=0.8 v(xbg.d2)=0.8 v(xbg.l1)={vdd-0.6} v(xbg.l2)={vdd-0.6}
 + v(xbg.nbias)=0.6 v(xbg.nsink)=0.6 v(xbg.vc)=1.4 v(kick)=0
 + v(xbias.pgb)={vdd-0.85} v(xbias.ng)=0.55 v(ibias)=0.65 v(xbias.sx)=0 v(bias_ok)={vdd}
-+ v(fb_amp)=1.0083 v(fb_divider)=1.0083 v(gate)={vdd-0.6} v(xamp.mirror)={vdd-0.6}
-+ v(xamp.tail)=0.38 v(irep)=0.62
++ v(fb_amp)=1.0083 v(fb_divider)=1.0083 v(xcore.gate)={vdd-0.6} v(xcore.xamp.mirror)={vdd-0.6}
++ v(xcore.xamp.tail)=0.38 v(xcore.irep)=0.62
 
 * vntol stays at its default here: with 1e-7 the operating point's transient fallback at slow,
 * 1.6 V, -40 C ran for more than 15 minutes, and with 1e-6 it takes under 2
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6 itl1=1000
 .control
-* The operating point tries Newton with gmin and source stepping first. Where that fails
-* (slow, 1.6 V, -40 C), it falls back to a transient from zero with the supplies ramped
-* over 20 us, which is how the circuit itself starts.
-optran 0 1 1 20n 60u 20u
+let tv = 0
+let regulating = 0
+let first = vector(7)
+let second = vector(7)
 
+* The operating point is found by Newton iteration with gmin and source stepping. Where that
+* fails (cold, 1 to 5 mA) it is the end of a transient from zero with the supplies ramped over
+* 20 us, as the circuit itself starts, which need not be settled.
+optran 0 1 1 20n 60u 20u
 op
+let first[0] = v(vout)
+let first[1] = v(xcore.gate)
+let first[2] = v(fb_divider)
+let first[3] = v(vref)
+let first[4] = v(ibias)
+let first[5] = v(xcore.irep)
+let first[6] = v(xcore.xamp.tail)
 let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3) and (v(vref) gt 0.9) and (v(vref) lt 1.1)
 
-* voltage injection, then current injection
-ac dec 20 10 100meg
-let tv = -v(fb_divider)/v(fb_amp)
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 20 10 100meg
-if length(ac2.frequency) > 1
-  let forward = -i(vinject)
-  let ti = (1 - forward)/forward
-  let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-  let tdb = db(t)
-  let tphase = cph(t)*180/pi
+* The same point is then held for 10 us more in a transient. Only where every node above stays
+* within 0.1 mV of it is the point settled, whichever way it was found.
+tran 20n 10u
+let end = length(time) - 1
+let second[0] = v(vout)[end]
+let second[1] = v(xcore.gate)[end]
+let second[2] = v(fb_divider)[end]
+let second[3] = v(vref)[end]
+let second[4] = v(ibias)[end]
+let second[5] = v(xcore.irep)[end]
+let second[6] = v(xcore.xamp.tail)[end]
+let drift = vecmax(abs(second - first))
+echo "operating point drift $&drift V"
+let settled = regulating and (drift lt 1e-4) and (time[end] gt 9.9e-6)
 
-  * first downward crossing of 0 dB
-  let n = length(tdb)
-  let k = 0
-  let found = 0
-  while k < n - 1
-    if found = 0
-      if tdb[k] >= 0
-        if tdb[k+1] < 0
-          let frac = tdb[k]/(tdb[k] - tdb[k+1])
-          let ugf = real(frequency[k])*(real(frequency[k+1])/real(frequency[k]))^frac
-          let margin = 180 + tphase[k] + (tphase[k+1] - tphase[k])*frac
-          let found = 1
+* the ac analyses find the same operating point again
+if settled
+  * voltage injection, then current injection
+  ac dec 20 10 100meg
+  set voltage_plot = $curplot
+  let tv = -v(fb_divider)/v(fb_amp)
+  alter vinject acmag=0
+  alter iinject acmag=1
+  ac dec 20 10 100meg
+  set current_plot = $curplot
+  strcmp both_ran $voltage_plot $current_plot
+  if $both_ran ne 0
+    let forward = -i(vinject)
+    let ti = (1 - forward)/forward
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(t)
+    let tphase = cph(t)*180/pi
+
+    * first downward crossing of 0 dB
+    let n = length(tdb)
+    let k = 0
+    let found = 0
+    while k < n - 1
+      if found = 0
+        if tdb[k] >= 0
+          if tdb[k+1] < 0
+            let frac = tdb[k]/(tdb[k] - tdb[k+1])
+            let ugf = real(frequency[k])*(real(frequency[k+1])/real(frequency[k]))^frac
+            let margin = 180 + tphase[k] + (tphase[k+1] - tphase[k])*frac
+            let found = 1
+          end
         end
       end
+      let k = k + 1
     end
-    let k = k + 1
-  end
 
-  * figures only from a regulating operating point
-  let regulating = op1.regulating
-  let gain = tdb[0]
-  if regulating
+    let gain = tdb[0]
     echo "gain_db = $&gain"
     if found = 1
       echo "ugf_hz = $&ugf"

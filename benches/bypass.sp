@@ -47,8 +47,8 @@ cok vcore_ok 0 20f
 .save v(vout) v(vin) v(xdut.xcore.gate) i(vsink) i(vforce)
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
-* a 20 ns step limit avoids timestep failures of the test-path logic at its edges
-tran 20n 400u 0 20n
+* the steps shrink by themselves at every edge, so a 200 ns limit only sets the plateaus
+tran 20n 400u 0 200n
 
 if time[length(time) - 1] ge 399u
   let isink = i(vsink) * 1e6
@@ -70,6 +70,10 @@ if time[length(time) - 1] ge 399u
   let changes = entry + exit + release
   let vout_peak = vecmax(v(vout) * changes)
 
+  * hand-back after the tester opens
+  let handback = time ge 360u
+  let release_min = vecmin(v(vout) * handback + 10 * (1 - handback))
+
   * a negative isink_ua is the pass device's leakage flowing out into the tester
   echo "isink_ua = $&isink_max"
   echo "isource_ua = $&isource_max"
@@ -77,6 +81,7 @@ if time[length(time) - 1] ge 399u
   echo "exit_ipeak_ma = $&exit_peak"
   echo "vout_peak_v = $&vout_peak"
   echo "pass_vsg_max_v = $&vsg_max"
+  echo "release_min_v = $&release_min"
 else
   echo "bypass: transient stopped early"
 end

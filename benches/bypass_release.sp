@@ -41,7 +41,7 @@ cok vcore_ok 0 20f
 .save v(vout)
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
-tran 20n 220u 0 20n
+tran 20n 220u 0 200n
 
 if time[length(time) - 1] ge 219u
   let after = time ge 120u

@@ -16,7 +16,7 @@ xls_ok vin vss vout bgen vcore_ok vcore_ok_h level_shifter
 xdet vin vss vout bgen vcore_ok vcore_det
 
 * regulator
-xcore vin vss vout vref ibias ampen ampenb clampon clamponb divon divonb ldo_core
+xcore vin vss vout vref ibias ampen ampenb clampon clamponb divon divonb fb fb ldo_core
 
 * test pin
 xatest vref atest aton atonb vin vss tgate

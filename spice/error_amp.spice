@@ -18,11 +18,36 @@ xload_out gate mirror vin vin sg13_hv_pmos w=40u l=1u ng=4 $ carries the largest
 
 * tail from ibias
 xbias_diode ibias ibias vss vss sg13_hv_nmos w=10u l=4u ng=1 $ 2 uA, low vdsat
-xbias_tail tail ibias vss vss sg13_hv_nmos w=30u l=4u ng=3 $ 6 uA, slew at light load
+xbias_tail tail ibias vss vss sg13_hv_nmos w=40u l=4u ng=4 $ 8 uA, slew at light load
 
 * tail from replica
 xrep_diode irep irep vss vss sg13_hv_nmos w=4u l=4u ng=1 $ 5 uA at full load
 xrep_tail tail irep vss vss sg13_hv_nmos w=12u l=4u ng=3 $ 15 uA at full load
+
+* release assist
+* A quarter copy of the fb side's current is compared with 0.15 of the tail. Once the fb
+* side carries more than 0.6 of the tail (fb about 17 mV above ref when hot) the excess is
+* mirrored up 64 times into a pull-up on the gate. It is off at balance, so the loop gain
+* is unchanged, but a load release no longer waits for the tail to slew the gate.
+xassist_sense assist mirror vin vin sg13_hv_pmos w=10u l=1u ng=1 $ a quarter of the load
+xassist_bias assist ibias vss vss sg13_hv_nmos w=6u l=4u ng=1 $ 0.15 of the ibias tail
+xassist_rep assist irep vss vss sg13_hv_nmos w=1.8u l=4u ng=1 $ 0.15 of the replica tail
+xassist_diode assist assist vss vss sg13_hv_nmos w=2u l=1u
+xassist_n assist_p assist vss vss sg13_hv_nmos w=16u l=1u ng=8 $ eight times
+xassist_diode_p assist_p assist_p vin vin sg13_hv_pmos w=2u l=1u
+xassist_up gate assist_p vin vin sg13_hv_pmos w=16u l=1u ng=8 $ eight times
+
+* pass current floor
+* a 1/50 replica of the pass device is compared with 0.4 uA; below about 20 uA of pass
+* current the difference is mirrored up 60 times into a pull-down on the gate, which beats
+* the whole tail, so the amplifier cannot drive the pass device fully off while it is on.
+xfloor_rep floor_sense gate vin vin sg13_hv_pmos w=50u l=0.5u ng=5 $ 1/50 of pass
+xfloor_sink floor_sense ibias vss vss sg13_hv_nmos w=2u l=4u $ 0.4 uA
+xfloor_diode floor_sense floor_sense vin vin sg13_hv_pmos w=2u l=1u
+xfloor_mirror floor_pull floor_sense vin vin sg13_hv_pmos w=12u l=1u ng=6 $ six times
+xfloor_pull_diode floor_pull floor_pull vss vss sg13_hv_nmos w=2u l=1u
+xfloor_out gate floor_pull vss vss sg13_hv_nmos w=20u l=1u ng=10 $ ten times
+xfloor_assist assist floor_pull vss vss sg13_hv_nmos w=2u l=1u $ holds the assist off
 
 * off state
 xbias_off ibias enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only

@@ -8,8 +8,15 @@ xpass vout gate vin vin sg13_hv_pmos w=2500u l=0.5u ng=250 $ gm for undershoot, 
 xreplica irep gate vin vin sg13_hv_pmos w=2.5u l=0.5u ng=1 $ 1/1000 of pass
 
 * miller capacitor
-xcc_a gate vout cap_cmim w=63u l=63u $ 6 pF, bottom plate on vout
-xcc_b gate vout cap_cmim w=63u l=63u $ 6 pF, bottom plate on vout
+xcc_a gate miller cap_cmim w=63u l=63u $ 6 pF, bottom plate on the resistor
+xcc_b gate miller cap_cmim w=63u l=63u $ 6 pF, bottom plate on the resistor
+xr_miller miller vout vss rppd w=0.5u l=9.6u $ 5 kohm, zero near 2.6 MHz
+
+* output capacitor
+* With no load capacitance the Miller capacitor couples most of a fast gate rise into VOUT.
+* 10 pF of its own at the output cuts that coupling on a load release.
+xcout_a vout vss cap_cmim w=58u l=58u $ 5 pF
+xcout_b vout vss cap_cmim w=58u l=58u $ 5 pF
 
 * feedback divider
 xdiv_top vout fb vss rsil w=0.5u l={divider_length*(1-vref_nominal/vout_nominal)} $ 4 kohm

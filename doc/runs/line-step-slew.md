@@ -1,0 +1,67 @@
+# Line step slew
+
+The `line_step` testbench starts the regulator at VIN = 1.6 V with 100 pF on VOUT, steps VIN through 0.5 ohm to 3.6 V at 40 us and back to 1.6 V at 60 us, and prints the highest and lowest VOUT from the first edge on, but only if VOUT is back within 1.152 to 1.248 V over the last 5 us. The edge time is the parameter `tedge` (default 5.6 us, the fastest slew of the power-up row). The project's `line_step_peak` row holds `vout_peak_v` to 1.32 V. A dip of at least 1.05 V is asked of the same runs here.
+
+All figures come from the schematic, `signoff sim` of `line_step` with the design of this change (release assist, pass current floor, 5 kohm in series with the Miller capacitor, 5 pF at the output).
+
+## 2 V in 5.6 us
+
+| Corner | Load | Temperature | Peak (V) | Dip (V) |
+|---|---|---|---|---|
+| tt | 10 uA | -40 C | 1.2591 | 1.0992 |
+| tt | 10 uA | 105 C | 1.2597 | 1.1066 |
+| tt | 1 mA | -40 C | 1.2449 | 1.1269 |
+| tt | 1 mA | 105 C | 1.2450 | 1.1232 |
+| slow | 10 uA | -40 C | 1.2691 | 1.0625 |
+| slow | 10 uA | 105 C | 1.2733 | 1.0926 |
+| slow | 1 mA | -40 C | 1.2553 | 1.1172 |
+| slow | 1 mA | 105 C | 1.2574 | 1.1175 |
+| fast | 10 uA | -40 C | 1.2507 | 1.1197 |
+| fast | 10 uA | 105 C | 1.2492 | 1.1197 |
+| fast | 1 mA | -40 C | 1.2349 | 1.1364 |
+| fast | 1 mA | 105 C | 1.2350 | 1.1306 |
+
+Before the release assist the same testbench at slow, 1 mA, 105 C gave 1.3182 V and 1.0834 V.
+
+## 2 V in 1 us
+
+| Corner | Load | Temperature | Peak (V) | Dip (V) |
+|---|---|---|---|---|
+| tt | 10 uA | -40 C | 1.3367 | 0.5298 |
+| tt | 10 uA | 105 C | 1.3347 | 0.7272 |
+| tt | 1 mA | -40 C | 1.3385 | 0.0022 |
+| tt | 1 mA | 105 C | 1.3303 | 0.0904 |
+| slow | 10 uA | -40 C | 1.3548 | 0.5210 |
+| slow | 10 uA | 105 C | 1.3603 | 0.7124 |
+| slow | 1 mA | -40 C | 1.3686 | 0.0000 |
+| slow | 1 mA | 105 C | 1.3614 | 0.0275 |
+| fast | 10 uA | -40 C | 1.3209 | 0.5293 |
+| fast | 10 uA | 105 C | 1.3153 | 0.7409 |
+| fast | 1 mA | -40 C | 1.3143 | 0.0443 |
+| fast | 1 mA | 105 C | 1.3051 | 0.2544 |
+
+The rising edge is held near the limit by the release assist. On the falling edge the gate cannot follow VIN at 2 V/us: the Miller capacitor ties it to VOUT, the pass device turns off, and 1 mA discharges 100 pF at 10 V/us before the amplifier has moved the gate. Every run recovered by the end.
+
+Attempts at 1 us, slow, 1 mA, -40 C:
+
+| Change | Peak (V) | Dip (V) |
+|---|---|---|
+| none | 1.3686 | 0.0000 |
+| 6 pF cap_cmim from VIN to the gate | 1.4169 | 0.0008 |
+| 12 pF cap_cmim from VIN to the gate | 1.4362 | 0.0043 |
+
+A capacitor from VIN to the gate shares the gate's swing between VIN and VOUT, so at this size it lifts the gate with VIN on the rising edge and raises the peak, and it is far too small to carry the gate down with VIN on the falling edge; for the gate to follow within 50 mV it would have to be some 40 times the Miller capacitor. It was not kept.
+
+A second assist that pulls the gate down when fb falls below ref (the mirror image of the release assist) raised the dip at slow, 10 uA, -40 C from 1.0625 to 1.0786 V with 5.6 us edges and from 0.889 to 1.076 V with 4.5 us edges, but the peak rose to 1.3515 and 1.3923 V, above the row's 1.32 V, and at 1 us and 1 mA the run took more than 11 minutes of CPU without ending. It was not kept.
+
+## Highest slew held
+
+The light load in the cold is the limit, on the falling edge:
+
+| Edge | Slew | Worst peak (V) | Worst dip (V) | Where |
+|---|---|---|---|---|
+| 5.6 us | 0.36 V/us | 1.2733 | 1.0625 | dip at slow, 10 uA, -40 C |
+| 5 us | 0.40 V/us | 1.2729 | 1.0056 | slow, 10 uA, -40 C |
+| 4.5 us | 0.44 V/us | 1.2782 | 0.8891 | slow, 10 uA, -40 C |
+
+The 4.5 us edges were run at the slow corner only, and the 5 us edges at slow and -40 C only, because that corner is the worst at 5.6 us. The design holds a VIN slew of 0.36 V/us (2 V in 5.6 us) at every corner, load and temperature end, with a peak of at most 1.32 V and a dip of at least 1.05 V, and does not hold 0.40 V/us.
