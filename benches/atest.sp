@@ -42,7 +42,7 @@ cok vcore_ok 0 20f
 .control
 * the bandgap's output resistance is about 0.2 Mohm, so ATEST settles into the tester's
 * 100 pF with a time constant near 20 us. The closed reading is taken 300 us after closing.
-tran 20n 430u 0 20n
+tran 20n 430u 0 200n
 
 if time[length(time) - 1] ge 429u
   let open = (time ge 110u) and (time le 119u)

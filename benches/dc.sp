@@ -2,13 +2,15 @@ Bantel static accuracy over line and load
 .include spice/ldo_core.spice
 .include spice/bantel.spice
 
-* line and load steps, each held until settled
-* ngspice's .dc sweep does not converge on the whole regulator from its first point, and an
-* operating point of the whole circuit fails for some mismatch samples, so the bench starts
-* from VIN = 0, ramps to 3.3 V with EN tied, and then runs the sweep as settled plateaus.
-vsup sup 0 pwl(0 0 10u 3.3 40u 3.3 42u 1.6 70u 1.6 72u 2.4 100u 2.4 102u 3.6 130u 3.6)
+* line and load path
+* one sweep variable walks from 3.3 V and 1 mA, where the hints below put the operating
+* point, through every supply and load of the grid, and back to 3.3 V and 1 mA. Steps of a
+* quarter keep each point close enough to the last for Newton to follow.
+vsweep sweep 0 dc 0
+bsup sup 0 v = pwl(v(sweep), 0,3.3, 1,3.6, 2,3.6, 3,3.6, 4,2.4, 5,2.4, 6,2.4, 7,1.6, 8,1.6, 9,1.6, 10,3.3)
 rsup sup vin 0.5
 ren vin en 1k
+bload vout 0 i = pwl(v(sweep), 0,1m, 1,1m, 2,5m, 3,10u, 4,10u, 5,1m, 6,5m, 7,5m, 8,1m, 9,10u, 10,1m)
 
 vlines lines 0 0
 rl1 lines amp_off 1k
@@ -17,36 +19,48 @@ rl3 lines div_open 1k
 rl4 lines ref_obs 1k
 
 xdut vin 0 vout en amp_off clamp div_open ref_obs vcore_ok atest bantel
-
-* 10 uA, 1 mA, 5 mA at every supply, each plateau ending at a listed finish below
-iload vout 0 pwl(0 1m 40u 1m 40.5u 10u 52u 10u 52.5u 1m 61u 1m 61.5u 5m 70u 5m
-+ 70.5u 10u 82u 10u 82.5u 1m 91u 1m 91.5u 5m 100u 5m
-+ 100.5u 10u 112u 10u 112.5u 1m 121u 1m 121.5u 5m 130u 5m)
-cload vout 0 100p
 rtester atest 0 100meg
 
-.save v(vout) v(xdut.vref) v(xdut.xcore.fb)
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
+* operating-point hints at 3.3 V
+.nodeset v(vout)=1.2 v(vcore_ok)=1.2
++ v(xdut.vref)=1.0083 v(xdut.xbg.vraw)=1.0083 v(xdut.xbg.pg)=2.3
++ v(xdut.xbg.na)=0.65 v(xdut.xbg.nb)=0.65 v(xdut.xbg.nb2)=0.5 v(xdut.xbg.tail)=0.5
++ v(xdut.xbg.d1)=0.8 v(xdut.xbg.d2)=0.8 v(xdut.xbg.l1)=2.7 v(xdut.xbg.l2)=2.7
++ v(xdut.xbg.nbias)=0.6 v(xdut.xbg.nsink)=0.6 v(xdut.xbg.vc)=1.4 v(xdut.kick)=0
++ v(xdut.xbias.pgb)=2.45 v(xdut.xbias.ng)=0.55 v(xdut.ibias)=0.65 v(xdut.xbias.sx)=0
++ v(xdut.bias_ok)=3.3 v(xdut.bgen)=3.3 v(xdut.bgenb)=0 v(xdut.vcore_ok_h)=3.3
++ v(xdut.ampen)=3.3 v(xdut.ampenb)=0 v(xdut.clampon)=0 v(xdut.clamponb)=3.3
++ v(xdut.divon)=3.3 v(xdut.divonb)=0 v(xdut.aton)=0 v(xdut.atonb)=3.3
++ v(xdut.fb)=1.0083 v(xdut.xcore.gate)=2.7
+
 .control
-tran 100n 130u
-if time[length(time) - 1] ge 129.9u
-  * the amplifier's offset, on the 3.3 V, 1 mA plateau before the sweep
-  meas tran vref_avg avg v(xdut.vref) from=35u to=40u
-  meas tran fb_avg avg v(xdut.xcore.fb) from=35u to=40u
-  let offset = (vref_avg - fb_avg) * 1e3
+* where Newton fails from the hints, the first point comes from a transient with the
+* supplies ramped over 20 us, as the circuit itself starts
+optran 0 1 1 20n 60u 20u
+dc vsweep 0 10 0.25
+
+* grid points sit at whole values of the sweep
+let vout_min = 10
+let vout_max = 0
+let point = 1
+while point le 9
+  let vout_min = min(vout_min, v(vout)[4 * point])
+  let vout_max = max(vout_max, v(vout)[4 * point])
+  let point = point + 1
+end
+
+* the path must come back to its start, so no point jumped to another state
+let last = length(v(vout)) - 1
+let drift = abs(v(vout)[last] - v(vout)[0])
+let settled = (last = 40) and (drift lt 1e-4)
+let settled = settled and (v(xdut.vref)[last] gt 0.9) and (v(xdut.vref)[last] lt 1.1)
+if settled
+  let offset = (v(xdut.vref)[last] - v(xdut.fb)[last]) * 1e3
   echo "ea_offset_mv = $&offset"
-  let low = 10
-  let high = 0
-  foreach finish 52u 61u 70u 82u 91u 100u 112u 121u 130u
-    let start = $finish - 2u
-    meas tran plateau avg v(vout) from=$&start to=$finish
-    let low = min(low, plateau)
-    let high = max(high, plateau)
-  end
-  echo "vout_min_v = $&low"
-  echo "vout_max_v = $&high"
+  echo "vout_min_v = $&vout_min"
+  echo "vout_max_v = $&vout_max"
 else
-  echo "dc: transient stopped early"
+  echo "dc: the sweep did not return to its starting point"
 end
 .endc
 .end

@@ -25,7 +25,7 @@ cok vcore_ok 0 20f
 .save v(vout) i(vsup)
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
-tran 20n 300u
+tran 20n 300u 0 200n
 meas tran iq avg i(vsup) from=140u to=160u
 meas tran isd avg i(vsup) from=280u to=300u
 meas tran von avg v(vout) from=140u to=160u

@@ -7,7 +7,7 @@ Bantel start-up from enable
 * supply and enable
 vsup sup 0 {vdd}
 rsup sup vin 0.5
-ven enp 0 pwl(0 0 20u 0 20.1u {vdd} 140u {vdd} 140.1u 0)
+ven enp 0 pwl(0 0 5u 0 5.1u {vdd} 75u {vdd} 75.1u 0)
 ren enp en 1k
 
 * test lines held low by the core
@@ -33,13 +33,14 @@ cok vcore_ok 0 20f
 if bgoffset <> 0
   alter @n.xdut.xbg.xm1.nsg13_lv_nmos[delvto] = $&bgoffset
 end
-tran 20n 170u
-if time[length(time) - 1] ge 169.9u
-  meas tran vfinal avg v(vout) from=130u to=140u
-  let after = (time ge 20u) and (time le 140u)
+* the steps shrink by themselves at every edge, so a 200 ns limit only sets the plateaus
+tran 20n 100u 0 200n
+if time[length(time) - 1] ge 99.9u
+  meas tran vfinal avg v(vout) from=65u to=75u
+  let after = (time ge 5u) and (time le 75u)
   let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
   let tlast = vecmax(time * after * outside)
-  let settle = (tlast - 20u) * 1e6
+  let settle = (tlast - 5u) * 1e6
   let peak = vecmax(v(vout))
   echo "vout_v = $&vfinal"
   echo "settle_us = $&settle"

@@ -1,7 +1,19 @@
-# dc bench: the .dc sweep does not converge
+# dc bench: accuracy from a DC path, not from transient plateaus
 
-The first cut of the dc bench swept VIN from 1.6 to 3.6 V and the load from 10 uA to 5 mA with a nested `.dc`. On the whole regulator (schematic, tt with mismatch, -40 C) ngspice found the operating point at 3.3 V and 1 mA in about 3 s, but the first point of every `.dc` failed: dynamic and true gmin stepping and source stepping all failed, and the transient operating point stopped with a timestep error after several minutes. Starting the sweep at 3.3 V and 1 mA, or stepping up and down from there, did not help, and neither did `itl2=500`.
+## First cut
 
-The cause is that ngspice solves each `.dc` start point from scratch with the sweep's iteration limits, and the whole regulator has several high-gain loops and weakly held nodes that gmin and source stepping do not lead to the regulating state.
+The first cut of the dc bench swept VIN from 1.6 to 3.6 V and the load from 10 uA to 5 mA with a nested `.dc`. On the whole regulator (schematic, tt with mismatch, -40 C) every start point of the sweep failed: dynamic and true gmin stepping and source stepping all failed, and the transient operating point stopped with a timestep error after several minutes. ngspice solves the first point of a `.dc` from scratch, and that first point was 1.6 V and 10 uA, far from any hint.
 
-The bench now solves one operating point at 3.3 V and 1 mA and then steps line and load as plateaus of a transient (VIN 1.6, 2.4 and 3.6 V, each with 10 uA, 1 mA and 5 mA, held 15 us). Each plateau's output is its average over its last 2 us. The line and load extremes of the specification are all visited, so the lowest and highest plateaus are the bench's figures.
+## Second cut and its faults
+
+The second cut started from VIN = 0, ramped to 3.3 V with EN tied, and stepped line and load as plateaus of a 130 us transient, each plateau averaged over its last 2 us. The full sign-off run of 2026-12-24 lost 6 of its 270 sample runs to timestep failures in the bandgap's npn13G2 at -40 C, so both 3-sigma rows had no figure, and each run took about 45 s of CPU at the slow corner, which made the bench about half of the whole sign-off time.
+
+The plateaus were not settled either. The same deck at slow, -40 C, without mismatch, read the 10 uA plateaus 3.1 mV low at 1.6 V and 2.1 mV high at 2.4 V and at 3.6 V against the DC solution at the same line and load, because each 10 uA plateau follows a load release or a line step and the output recovers slowly at light load. The 1 mA and 5 mA plateaus agreed to within 0.3 mV. The bench's lowest output, and with it the 3-sigma figure of 1.156 V, was set by these unsettled plateaus.
+
+## Present bench
+
+One sweep variable drives both VIN and the load through piecewise-linear sources. Its path starts at 3.3 V and 1 mA, where the `.nodeset` hints put the operating point, visits 3.6, 2.4 and 1.6 V with 10 uA, 1 mA and 5 mA each, and returns to 3.3 V and 1 mA. Each step is a quarter of the distance between grid points, so every point starts Newton from the last one. Steps of a half and of a whole failed at 1.6 V and 5 mA (slow, -40 C, sample 5) and fell back to the transient operating point. The figures are read at the nine grid points, which are all converged DC solutions.
+
+The bench prints nothing unless the path returns to its first point within 0.1 mV and the reference is between 0.9 and 1.1 V. A return to the same output shows that no latch or start-up state changed along the path, and that the first point, where ngspice may have fallen back to its transient operating point, was settled. The amplifier's offset is read at the last point, which is always a Newton solution.
+
+At slow, -40 C all 30 samples finished (2 of them reached the first point through the transient fallback and then returned to it within 0.1 mV), at about 11 s of CPU each.
