@@ -70,6 +70,13 @@ if time[length(time) - 1] ge 399u
   let changes = entry + exit + release
   let vout_peak = vecmax(v(vout) * changes)
 
+  * gate while the tester holds 1.30 V with the amplifier on, before entry and after exit
+  let before = (time ge 96u) and (time le 100u)
+  let after = (time ge 352u) and (time le 360u)
+  let ripple_before = vecmax(v(xdut.xcore.gate) * before - 1e9 * (1 - before)) + vecmax(-v(xdut.xcore.gate) * before - 1e9 * (1 - before))
+  let ripple_after = vecmax(v(xdut.xcore.gate) * after - 1e9 * (1 - after)) + vecmax(-v(xdut.xcore.gate) * after - 1e9 * (1 - after))
+  let gate_ripple = 1e3 * ((ripple_before gt ripple_after) * ripple_before + (ripple_before le ripple_after) * ripple_after)
+
   * hand-back after the tester opens
   let handback = time ge 360u
   let release_min = vecmin(v(vout) * handback + 10 * (1 - handback))
@@ -82,6 +89,7 @@ if time[length(time) - 1] ge 399u
   echo "vout_peak_v = $&vout_peak"
   echo "pass_vsg_max_v = $&vsg_max"
   echo "release_min_v = $&release_min"
+  echo "hold_gate_ripple_mv = $&gate_ripple"
 else
   echo "bypass: transient stopped early"
 end

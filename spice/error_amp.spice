@@ -47,7 +47,8 @@ xfloor_diode floor_sense floor_sense vin vin sg13_hv_pmos w=2u l=1u
 xfloor_mirror floor_pull floor_sense vin vin sg13_hv_pmos w=12u l=1u ng=6 $ six times
 xfloor_pull_diode floor_pull floor_pull vss vss sg13_hv_nmos w=2u l=1u
 xfloor_out gate floor_pull vss vss sg13_hv_nmos w=20u l=1u ng=10 $ ten times
-xfloor_assist assist floor_pull vss vss sg13_hv_nmos w=2u l=1u $ holds the assist off
+xfloor_assist assist floor_pull vss vss sg13_hv_nmos w=6u l=1u ng=3 $ three times, holds the assist off
+xfloor_bleed floor_pull ibias vss vss sg13_hv_nmos w=0.5u l=4u $ 0.1 uA, so floor_pull never floats
 
 * off state
 xbias_off ibias enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only
