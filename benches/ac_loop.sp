@@ -73,10 +73,14 @@ let first[5] = v(xcore.irep)
 let first[6] = v(xcore.xamp.tail)
 let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3) and (v(vref) gt 0.9) and (v(vref) lt 1.1)
 
-* The same point is then held for 10 us more in a transient. Only where every node above stays
-* within 0.1 mV of it is the point settled, whichever way it was found.
+* The same point is then held for 10 us in a transient. The point is settled where every node
+* below moves by less than 0.1 mV over the last 4 us and ends within 0.5 mV of the point.
+* Even at Newton solutions the transient comes to rest 0.12 to 0.14 mV away at some cold
+* conditions (vref and VOUT, while the bandgap's mirror gate moves 20 uV), so 0.1 mV would
+* refuse good points. An unsettled snapshot from the fallback was 2.9 mV away.
 tran 20n 10u
 let end = length(time) - 1
+let late = time ge 6u
 let second[0] = v(vout)[end]
 let second[1] = v(xcore.gate)[end]
 let second[2] = v(fb_divider)[end]
@@ -85,18 +89,23 @@ let second[4] = v(ibias)[end]
 let second[5] = v(xcore.irep)[end]
 let second[6] = v(xcore.xamp.tail)[end]
 let drift = vecmax(abs(second - first))
-echo "operating point drift $&drift V"
-let settled = regulating and (drift lt 1e-4) and (time[end] gt 9.9e-6)
+let motion = 0
+foreach node vout xcore.gate fb_divider vref ibias xcore.irep xcore.xamp.tail
+  let span = vecmax(v($node) * late - 1e9 * (1 - late)) + vecmax(-v($node) * late - 1e9 * (1 - late))
+  let motion = max(motion, span)
+end
+echo "operating point drift $&drift V, motion $&motion V"
+let settled = regulating and (drift lt 5e-4) and (motion lt 1e-4) and (time[end] gt 9.9e-6)
 
 * the ac analyses find the same operating point again
 if settled
   * voltage injection, then current injection
-  ac dec 20 10 100meg
+  ac dec 40 10 1g
   set voltage_plot = $curplot
   let tv = -v(fb_divider)/v(fb_amp)
   alter vinject acmag=0
   alter iinject acmag=1
-  ac dec 20 10 100meg
+  ac dec 40 10 1g
   set current_plot = $curplot
   strcmp both_ran $voltage_plot $current_plot
   if $both_ran ne 0
@@ -106,18 +115,39 @@ if settled
     let tdb = db(t)
     let tphase = cph(t)*180/pi
 
-    * first downward crossing of 0 dB
+    * every downward crossing of 0 dB
+    * Above the Miller zero the gain can flatten near 0 dB and cross it more than once, so the
+    * margin is the smallest over all downward crossings.
     let n = length(tdb)
     let k = 0
-    let found = 0
+    let crossings = 0
+    let margin = 360
+    let ugf = 0
     while k < n - 1
-      if found = 0
-        if tdb[k] >= 0
-          if tdb[k+1] < 0
-            let frac = tdb[k]/(tdb[k] - tdb[k+1])
+      if tdb[k] >= 0
+        if tdb[k+1] < 0
+          let frac = tdb[k]/(tdb[k] - tdb[k+1])
+          let phase_margin = 180 + tphase[k] + (tphase[k+1] - tphase[k])*frac
+          if phase_margin < margin
+            let margin = phase_margin
             let ugf = real(frequency[k])*(real(frequency[k+1])/real(frequency[k]))^frac
-            let margin = 180 + tphase[k] + (tphase[k+1] - tphase[k])*frac
-            let found = 1
+          end
+          let crossings = crossings + 1
+        end
+      end
+      let k = k + 1
+    end
+
+    * gain margin at the first crossing of -180 degrees
+    let k = 0
+    let phase_found = 0
+    while k < n - 1
+      if phase_found = 0
+        if tphase[k] > -180
+          if tphase[k+1] <= -180
+            let frac = (tphase[k] + 180)/(tphase[k] - tphase[k+1])
+            let gain_margin = -(tdb[k] + (tdb[k+1] - tdb[k])*frac)
+            let phase_found = 1
           end
         end
       end
@@ -126,7 +156,11 @@ if settled
 
     let gain = tdb[0]
     echo "gain_db = $&gain"
-    if found = 1
+    echo "crossings = $&crossings"
+    if phase_found = 1
+      echo "gm_db = $&gain_margin"
+    end
+    if crossings > 0
       echo "ugf_hz = $&ugf"
       echo "pm_deg = $&margin"
     end

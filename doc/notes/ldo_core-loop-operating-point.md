@@ -11,7 +11,7 @@ The transient fallback stops at a fixed time, whether or not the slow nodes (the
 ## Fix
 
 - The load is `{iload} * tanh(v(vout) / 0.1)`, as in the transient testbenches. At 1.2 V it is a plain current sink, so the loop gain is unchanged, and VOUT stays above ground during the ramp.
-- After the operating point the testbench runs a 10 us transient that starts from it, and takes the point as settled only if VOUT, the gate, the divider tap, the reference, `ibias`, the replica node and the tail all stay within 0.1 mV of it. The regulating test (VOUT 1.1 to 1.3 V, reference 0.9 to 1.1 V) is kept, and `pm_deg` is printed only from a settled, regulating point.
+- After the operating point the testbench runs a 10 us transient that starts from it, and takes the point as settled only if VOUT, the gate, the divider tap, the reference, `ibias`, the replica node and the tail end within 0.5 mV of it and move by less than 0.1 mV over the last 4 us. The first cut asked for 0.1 mV of agreement, which refused good Newton points (see the note on the floating node in the pass current floor). The regulating test (VOUT 1.1 to 1.3 V, reference 0.9 to 1.1 V) is kept, and `pm_deg` is printed only from a settled, regulating point.
 - A failed op no longer leaves the testbench guessing at plot names: the two ac analyses are told apart by `$curplot`, and the figure needs both.
 
 Comparing two complete fallbacks (for example 60 and 90 us) was tried and not kept. Where Newton failed, the second operating point sometimes converged by gmin stepping to the regulator's zero-current state instead, and at tt, 3.6 V, -40 C, 1 mA one run took 12 minutes. Forcing the second point from a transient alone cost 2 minutes for every run, against about 10 s now.
