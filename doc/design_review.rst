@@ -9,6 +9,12 @@ reason for none) and the row or run that covers it. Rows named in the last
 column are rows of ``signoff/bantel.toml`` and of the locked limits it includes;
 a run named there is a one-off record under ``doc/runs``.
 
+Findings 20 to 29 come from runs of the first landed design, each at the named
+corner on the schematic. Findings 30 and 31 come from a review of the changed
+design (release assist, pass current floor, Miller resistor, output capacitor,
+cascoded bandgap and the loop-break ports) by a reviewer who had no part in it
+and was given only the specification and the changed netlists.
+
 Findings on the plan
 --------------------
 
@@ -178,3 +184,149 @@ Findings on the plan
        at the amplifier's reference input. A project row holds ATEST to
        within 3 mV of the unloaded reference in observe mode.
      - ``atest_observe``
+
+Findings on the first landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A 5 mA to 10 uA release with a 1 us edge took VOUT to 1.349 V at tt
+       with 100 pF, 1.372 V at tt with 0 pF and 1.413 V at slow, 1.6 V,
+       105 C, 100 pF. The gate rose at about 0.3 V/us after the load fell
+       and nothing pulled VOUT down meanwhile.
+     - high
+     - A release assist in the error amplifier mirrors the fb side's excess
+       over 0.6 of the tail up 64 times into a gate pull-up. A 5 kohm rppd
+       resistor in series with the Miller capacitor and 10 pF of cap_cmim at
+       VOUT keep fast gate steps out of VOUT. The base tail is 8 uA.
+     - ``release_peak``; ``undershoot``; ``phase_margin``
+   * - 21
+     - 6 of the 270 sample runs of the ``dc`` bench stopped on timestep
+       failures at -40 C, so neither 3-sigma row had a figure.
+     - high
+     - The bench walks one DC path through the grid from a hinted operating
+       point and prints only if the path returns to its first Newton point
+       within 0.1 mV. The pass current floor's pull node had no DC path while
+       idle, and a bleed of 0.1 uA now holds it. Newton still fails at the
+       first point for some samples, so not every run ends (see the pending
+       list).
+     - ``vout_low_3sigma``, ``vout_high_3sigma``
+   * - 22
+     - The mean -+ 3 sigma was only 4 mV inside 1.152 V, with no room for
+       the extracted core's own offset. The bandgap's MOS term was twice its
+       computed value, and branch A's mirror rested on two channel lengths.
+     - high
+     - Every bandgap mirror ratio is whole units of w=32u l=32u under hv
+       cascodes, the loop amplifier's output mirrors are full copies of its
+       loads, and the npn pair is 24 and 168 units.
+     - ``vout_low_3sigma``, ``vout_high_3sigma``; the bandgap sample record
+   * - 23
+     - PSRR at 1 kHz was 35.2 dB at slow, 1.6 V, -40 C, because the
+       bandgap's output branch sat at the edge of saturation with 0.6 V left
+       from VIN.
+     - high
+     - Each bandgap mirror branch has an hv PMOS cascode on the shared gate,
+       which leaves the output branch 0.34 V across its cascode at that
+       corner, and the bench prints the ripple on vref beside VOUT.
+     - ``psrr_1k``
+   * - 24
+     - ``ac_loop`` built the loop from ``error_amp`` and ``power_stage``
+       instances, so it would keep measuring the schematic after the core is
+       drawn.
+     - medium
+     - ``ldo_core`` has two ports, the divider tap and the amplifier input,
+       joined in ``bantel``. The bench breaks the loop between them.
+     - ``phase_margin``
+   * - 25
+     - VIN stepping 1.6 to 3.6 V in 1 us at 1 mA and 100 pF took VOUT to
+       2.41 V at tt, and the step back collapsed it to 0 V.
+     - high
+     - The release assist holds the rising edge. A line-step bench steps VIN
+       both ways at the power-up row's fastest slew, and the 1 us result and
+       the highest slew held are recorded.
+     - ``line_step_peak``; the line-step slew record
+   * - 26
+     - CI took about 45 minutes on 8 cores.
+     - medium
+     - The start-up, ATEST, quiescent and bypass benches stop once settled
+       and use 200 ns steps on their plateaus, and the ``dc`` bench is a DC
+       path. The whole run still takes longer than the aim (see the CI time
+       record).
+     - The CI time record
+   * - 27
+     - After bypass, the tester opened at 360 us into 10 uA and 100 pF and
+       VOUT fell to 0.728 V at slow, 1.6 V, -40 C, at the VCORE detector's
+       trip, because the gate sat at VIN and could only slew down at the
+       tail current.
+     - high
+     - A pass current floor in the error amplifier (a 1/50 replica against
+       0.4 uA, mirrored 60 times into a gate pull-down) keeps the pass device
+       near 20 uA whenever the amplifier would turn it fully off.
+     - ``bypass_handback``
+   * - 28
+     - ``psrr`` and ``ac_loop`` printed figures from operating points that
+       only ngspice's transient fallback had reached, and 0 and 100 pF
+       differed by 2 dB at 1 kHz. ``bg_loop`` printed a margin without
+       checking that the bandgap was running.
+     - medium
+     - ``psrr`` measures in a transient from a settled state. ``ac_loop``
+       holds its operating point for 10 us and prints only if seven nodes
+       stay within 0.1 mV. ``bg_loop`` refuses a point with vref outside 0.9
+       to 1.1 V or the kick on, with its own test cases.
+     - ``psrr_1k``; ``phase_margin``; ``bandgap_loop_margin`` and the
+       ``bg_loop`` unit tests
+   * - 29
+     - ``load_step`` printed the undershoot whatever VOUT did after the
+       step, so a gate stuck at its floor could pass as a dip.
+     - medium
+     - The undershoot is printed only if VOUT is back within 1.152 to
+       1.248 V at the end of the run.
+     - ``undershoot``
+
+Findings on the changed design
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - With the amplifier on and the tester holding VOUT at 1.3 V (before
+       bypass entry and after exit), the floor settles with its pull node at
+       a tenth of the tail, which is exactly the release assist's threshold.
+       At 3.3 V and above the assist's sense device sees a larger drain
+       voltage than its diode, the assist turns on, and the floor loop's gain
+       rises about seven times. The gate oscillated at 8 to 12 MHz with up to
+       52 mV peak to peak (ff, 3.6 V, -40 C, blocks alone), and 39.8 mV in
+       the ``bypass`` bench at tt, 3.6 V, -40 C.
+     - medium
+     - The floor holds the assist off through three copies of its pull
+       diode in place of one. The bench prints the gate's peak-to-peak swing
+       while the tester holds 1.30 V, and the same bench at tt gives under
+       0.03 mV.
+     - ``bypass_gate_settled``
+   * - 31
+     - Above the zero of the Miller resistor the loop gain flattens near
+       0 dB, and with rppd at wcs it crosses 0 dB three times at ff, 3.6 V,
+       -40 C, 5 mA. ``ac_loop`` took the first crossing and would print 128
+       to 132 deg where the margin at the last crossing is 67 to 70 deg.
+     - low
+     - ``ac_loop`` takes the smallest margin over every downward crossing up
+       to 1 GHz, and prints the number of crossings and the gain margin. The
+       resistor stays at 5 kohm, because the release peak and the undershoot
+       need it and every crossing meets 45 deg.
+     - ``phase_margin``; the corner-crossing record
+

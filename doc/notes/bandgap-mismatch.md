@@ -21,6 +21,6 @@ The input pair stays at w=80u l=10u. A pair of w=120u l=15u would cut its share 
 
 ## Result
 
-The 30 samples of bg_alone (schematic) now give a sigma of 3.15 mV at tt, 2.73 mV at slow and 3.76 mV at fast. At fast the npn pair gives 3.3 mV, the MOS 2.1 mV and the rppd resistors 0.6 mV (operating-point runs with one mismatch section each). The loop amplifier's share is about 1.6 mV in vref, 0.3 mV at its input, so the amplifier's 3-sigma offset is now about 0.9 mV. The full record is in the bandgap sample record.
+The 30 samples of bg_alone (schematic, rerun on 2026-12-25 with the whole change) give a sigma of 3.63 mV at tt, 3.29 mV at slow and 4.13 mV at fast, against 8.25, 7.32 and 8.93 mV before. At fast the npn pair gives 3.3 mV, the MOS 2.1 mV and the rppd resistors 0.6 mV (operating-point runs with one mismatch section each, made before this rerun). The loop amplifier's share is about 1.6 mV in vref, 0.3 mV at its input, so the amplifier's 3-sigma offset is now about 0.9 mV. The full record is in the bandgap sample record.
 
 The 84 extra npn units cost about 0.17 ms of every whole-regulator Newton iteration (about 8 %).

@@ -2,7 +2,7 @@
 
 The `line_step` testbench starts the regulator at VIN = 1.6 V with 100 pF on VOUT, steps VIN through 0.5 ohm to 3.6 V at 40 us and back to 1.6 V at 60 us, and prints the highest and lowest VOUT from the first edge on, but only if VOUT is back within 1.152 to 1.248 V over the last 5 us. The edge time is the parameter `tedge` (default 5.6 us, the fastest slew of the power-up row). The project's `line_step_peak` row holds `vout_peak_v` to 1.32 V. A dip of at least 1.05 V is asked of the same runs here.
 
-All figures come from the schematic, `signoff sim` of `line_step` with the design of this change (release assist, pass current floor, 5 kohm in series with the Miller capacitor, 5 pF at the output).
+All figures come from the schematic, `signoff sim` of `line_step`. The 5.6 us table and the 1 us table are from the design of this change (release assist, pass current floor with its bleed, 5 kohm in series with the Miller capacitor, 10 pF at the output), the 5.6 us one from the full sign-off run of 2026-12-25. The attempts, and the 5 and 4.5 us edges, were run on the same design with 5 pF at the output.
 
 ## 2 V in 5.6 us
 
@@ -27,18 +27,20 @@ Before the release assist the same testbench at slow, 1 mA, 105 C gave 1.3182 V 
 
 | Corner | Load | Temperature | Peak (V) | Dip (V) |
 |---|---|---|---|---|
-| tt | 10 uA | -40 C | 1.3367 | 0.5298 |
-| tt | 10 uA | 105 C | 1.3347 | 0.7272 |
-| tt | 1 mA | -40 C | 1.3385 | 0.0022 |
-| tt | 1 mA | 105 C | 1.3303 | 0.0904 |
-| slow | 10 uA | -40 C | 1.3548 | 0.5210 |
-| slow | 10 uA | 105 C | 1.3603 | 0.7124 |
-| slow | 1 mA | -40 C | 1.3686 | 0.0000 |
-| slow | 1 mA | 105 C | 1.3614 | 0.0275 |
-| fast | 10 uA | -40 C | 1.3209 | 0.5293 |
-| fast | 10 uA | 105 C | 1.3153 | 0.7409 |
-| fast | 1 mA | -40 C | 1.3143 | 0.0443 |
-| fast | 1 mA | 105 C | 1.3051 | 0.2544 |
+| tt | 10 uA | -40 C | 1.3368 | 0.5428 |
+| tt | 10 uA | 105 C | 1.3625 | 0.7350 |
+| tt | 1 mA | -40 C | 1.3715 | 0.0020 |
+| tt | 1 mA | 105 C | 1.3688 | 0.0895 |
+| slow | 10 uA | -40 C | 1.3585 | 0.5339 |
+| slow | 10 uA | 105 C | 1.4023 | 0.7228 |
+| slow | 1 mA | -40 C | 1.4060 | -0.0006 |
+| slow | 1 mA | 105 C | 1.4043 | 0.0271 |
+| fast | 10 uA | -40 C | 1.3208 | 0.5404 |
+| fast | 10 uA | 105 C | 1.3352 | 0.7461 |
+| fast | 1 mA | -40 C | 1.3442 | 0.0435 |
+| fast | 1 mA | 105 C | 1.3388 | 0.2535 |
+
+These are `signoff sim signoff/bantel.toml line_step --corner tt,slow,fast --at tedge=1u`. Every run recovered by the end. With 5 pF at the output the same runs peaked at 1.3686 V at slow, 1 mA, -40 C and 1.3603 V at slow, 10 uA, 105 C, so the design changes since then (10 pF at the output in place of 5 pF, the floor's bleed and its hold on the assist) raised the 1 us peak by up to 42 mV. Which of them did so was not run separately.
 
 The rising edge is held near the limit by the release assist. On the falling edge the gate cannot follow VIN at 2 V/us: the Miller capacitor ties it to VOUT, the pass device turns off, and 1 mA discharges 100 pF at 10 V/us before the amplifier has moved the gate. Every run recovered by the end.
 
