@@ -25,3 +25,5 @@ The full sign-off run with that bench lost 44 of its 270 sample runs, at every t
 The supply is an independent 3.3 V source with the sweep's offset added by a behavioural source in series, so the fallback ramps it, and the load follows tanh of VOUT over 0.1 V, which is a plain sink at 1.2 V. The hints come from a Newton solution of the present circuit at tt and 27 C. The first unit of the path changes nothing, so the figures and the return test use only Newton points, even where the first point came from the fallback. The pass current floor's pull node no longer floats (see the note on that node).
 
 At tt, -40 C, 25 of the 30 samples then ran by Newton in about 10 s each. The other five fell back to the transient, which took 1.5 to 4 minutes or more. Neither complete 27 C hints, hints from a settled transient of the same sample, a gradual hold of the bandgap and pass gate to their hints, nor more gmin and source steps let the failing samples converge, and rshunt of 1e10 or 1e11, gmin of 1e-10 or 1e-11, abstol of 1e-12 and vntol of 1e-6 did not either. The accuracy rows stay on the pending list with the figures of the samples that ran.
+
+The full sign-off run of 2026-12-25 (schematic, `signoff run signoff/bantel.toml` on a clean clone) lost 13 of the 270 sample runs: fast 105 C sample 28; fast 27 C samples 6, 14 and 20; slow 105 C sample 27; tt -40 C samples 8, 12, 17, 18 and 22; tt 27 C samples 5, 7 and 9. Each stopped at the sweep's first operating point, with Newton, the gmin and source steps and the transient fallback all ending on a timestep failure in a bandgap npn13G2 (`xdut.xbg.xq1_1`). The 257 runs that finished give a lowest mean - 3 sigma of 1.1786 V (fast, 105 C) and a highest mean + 3 sigma of 1.2267 V (slow, 105 C), with a sigma of 3.8 to 5.2 mV at each corner and temperature. These figures leave out the lost samples, so they are not the row's figure; a lost sample may sit anywhere in the spread.

@@ -2,24 +2,24 @@
 
 The `line_step` testbench starts the regulator at VIN = 1.6 V with 100 pF on VOUT, steps VIN through 0.5 ohm to 3.6 V at 40 us and back to 1.6 V at 60 us, and prints the highest and lowest VOUT from the first edge on, but only if VOUT is back within 1.152 to 1.248 V over the last 5 us. The edge time is the parameter `tedge` (default 5.6 us, the fastest slew of the power-up row). The project's `line_step_peak` row holds `vout_peak_v` to 1.32 V. A dip of at least 1.05 V is asked of the same runs here.
 
-All figures come from the schematic, `signoff sim` of `line_step`. The 5.6 us table and the 1 us table are from the design of this change (release assist, pass current floor with its bleed, 5 kohm in series with the Miller capacitor, 10 pF at the output), the 5.6 us one from the full sign-off run of 2026-12-25. The attempts, and the 5 and 4.5 us edges, were run on the same design with 5 pF at the output.
+All figures come from the schematic, `signoff sim` of `line_step`. The 5.6 us table and the 1 us table are from the present design (release assist, pass current floor with its bleed, 5 kohm in series with the Miller capacitor, 10 pF at the output), the 5.6 us one from the full sign-off run of 2026-12-25. The attempts and the 4.5 us edges were run on the earlier design with 5 pF at the output; the 5 us edge was run on both.
 
 ## 2 V in 5.6 us
 
 | Corner | Load | Temperature | Peak (V) | Dip (V) |
 |---|---|---|---|---|
-| tt | 10 uA | -40 C | 1.2591 | 1.0992 |
-| tt | 10 uA | 105 C | 1.2597 | 1.1066 |
-| tt | 1 mA | -40 C | 1.2449 | 1.1269 |
-| tt | 1 mA | 105 C | 1.2450 | 1.1232 |
-| slow | 10 uA | -40 C | 1.2691 | 1.0625 |
-| slow | 10 uA | 105 C | 1.2733 | 1.0926 |
-| slow | 1 mA | -40 C | 1.2553 | 1.1172 |
-| slow | 1 mA | 105 C | 1.2574 | 1.1175 |
-| fast | 10 uA | -40 C | 1.2507 | 1.1197 |
-| fast | 10 uA | 105 C | 1.2492 | 1.1197 |
-| fast | 1 mA | -40 C | 1.2349 | 1.1364 |
-| fast | 1 mA | 105 C | 1.2350 | 1.1306 |
+| tt | 10 uA | -40 C | 1.2513 | 1.0930 |
+| tt | 10 uA | 105 C | 1.2660 | 1.1005 |
+| tt | 1 mA | -40 C | 1.2418 | 1.1206 |
+| tt | 1 mA | 105 C | 1.2466 | 1.1169 |
+| slow | 10 uA | -40 C | 1.2614 | 1.0571 |
+| slow | 10 uA | 105 C | 1.2782 | 1.0872 |
+| slow | 1 mA | -40 C | 1.2648 | 1.1113 |
+| slow | 1 mA | 105 C | 1.2563 | 1.1119 |
+| fast | 10 uA | -40 C | 1.2528 | 1.1133 |
+| fast | 10 uA | 105 C | 1.2559 | 1.1129 |
+| fast | 1 mA | -40 C | 1.2362 | 1.1300 |
+| fast | 1 mA | 105 C | 1.2399 | 1.1238 |
 
 Before the release assist the same testbench at slow, 1 mA, 105 C gave 1.3182 V and 1.0834 V.
 
@@ -60,10 +60,11 @@ A second assist that pulls the gate down when fb falls below ref (the mirror ima
 
 The light load in the cold is the limit, on the falling edge:
 
-| Edge | Slew | Worst peak (V) | Worst dip (V) | Where |
-|---|---|---|---|---|
-| 5.6 us | 0.36 V/us | 1.2733 | 1.0625 | dip at slow, 10 uA, -40 C |
-| 5 us | 0.40 V/us | 1.2729 | 1.0056 | slow, 10 uA, -40 C |
-| 4.5 us | 0.44 V/us | 1.2782 | 0.8891 | slow, 10 uA, -40 C |
+| Edge | Slew | Design | Worst peak (V) | Worst dip (V) | Where |
+|---|---|---|---|---|---|
+| 5.6 us | 0.36 V/us | present | 1.2782 | 1.0571 | peak at slow, 10 uA, 105 C; dip at slow, 10 uA, -40 C |
+| 5 us | 0.40 V/us | present | 1.2651 | 1.0017 | slow, 10 uA, -40 C |
+| 5 us | 0.40 V/us | 5 pF at the output | 1.2729 | 1.0056 | slow, 10 uA, -40 C |
+| 4.5 us | 0.44 V/us | 5 pF at the output | 1.2782 | 0.8891 | slow, 10 uA, -40 C |
 
-The 4.5 us edges were run at the slow corner only, and the 5 us edges at slow and -40 C only, because that corner is the worst at 5.6 us. The design holds a VIN slew of 0.36 V/us (2 V in 5.6 us) at every corner, load and temperature end, with a peak of at most 1.32 V and a dip of at least 1.05 V, and does not hold 0.40 V/us.
+The 5 us edges were run at slow, 10 uA and -40 C only, the corner with the lowest dip at 5.6 us; the 4.5 us edges were run at the slow corner only, and not again on the present design. The design holds a VIN slew of 0.36 V/us (2 V in 5.6 us) at every corner, load and temperature end, with a peak of at most 1.32 V and a dip of at least 1.05 V, and does not hold 0.40 V/us.

@@ -1,0 +1,32 @@
+# CI time
+
+`.ci/run` on a clean clone of the project, with an empty HOME, on the 8-core machine, 2026-12-25, schematic netlists: 2686 s (44.8 minutes) from start to the verdict, of which the `spec` check took 2654 s, the unit tests under a second, the planted fault 30 s and the lock under a second. Nothing else ran on the machine at the time.
+
+CPU time of each bench in that run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run:
+
+| Bench | Runs | CPU (s) | Longest run (s) |
+|---|---|---|---|
+| dc | 300 | 6009 | 1069 |
+| startup | 73 | 2892 | 510 |
+| ac_loop | 120 | 1616 | 79 |
+| powerup | 48 | 1561 | 54 |
+| load_step | 36 | 909 | 36 |
+| bypass | 14 | 804 | 69 |
+| psrr | 24 | 594 | 31 |
+| atest | 12 | 561 | 59 |
+| bypass_release | 12 | 541 | 55 |
+| line_step | 12 | 439 | 49 |
+| quiescent | 1 | 35 | 35 |
+| all | 652 | 15960 | |
+
+The `bg_loop` command bench is not in the table; its time is inside the 2654 s.
+
+The 15960 s of CPU are 33 minutes on 8 cores and 133 minutes on 2, so the run misses both the 20 minutes aimed at on 8 cores and the 120 minutes allowed on a 2-core machine. A full sign-off run of 2026-12-24, on the design before the dc bench's sweep along one path and the shorter start-up and quiescent windows, spent about 451 minutes of CPU, 14462 s of them in the dc bench; it shared the machine with other simulations, so its wall time is not comparable. Which of the changes since then saved how much was not measured separately.
+
+Where the time goes:
+
+- The dc bench's 300 sample runs take 20 s each on average. Most finish by Newton in about 10 s; the samples that fall back to ngspice's transient operating point take 1.5 to 18 minutes each, and 13 of them end without a figure all the same.
+- Two start-up runs at tt, 10 uA, -40 C and 3.6 V take 493 and 510 s, against a median of about 30 s for the bench. Both finish with their figures; the time goes to steps cut short around the bandgap's npn13G2 in the cold.
+- The remaining benches take 10 to 50 s a run; their grids are the rows' own.
+
+The CI time stays on the pending list (`ci_time`). The next cuts to try are the transient fallback of the dc bench (the samples that take minutes), the two cold start-up runs, and a shorter settle window for `ac_loop`, whose settled-state check runs a 10 us transient at every one of its 120 points.
