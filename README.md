@@ -26,23 +26,30 @@ A current-mode bandgap on an npn13G2 pair sets a reference of about 1.0 V. A sin
 
 ## Results
 
-Figures from `signoff run signoff/bantel.toml` on 2026-12-24 (the full sign-off run behind the pending list of this commit), all from the schematic: no block is drawn or extracted yet. Rows that the run could not measure at every corner, or that are unmet, are listed in `signoff/pending` with their best figures. The verdict of that run was SIGNOFF FAIL only because these three rows were not yet on the pending list; the stretch rows are printed and gate nothing: PSRR at 100 kHz is unmet (17.5 to 20.8 dB against 26 dB), and the amplifier's offset sigma was not measured, because one of its 30 sample runs stopped with the same timestep failure (the 264 dc sample runs that ran give a sigma of about 1.7 mV, against 3 mV).
+Figures from `signoff run signoff/bantel.toml` in `.ci/run` on a clean clone, 2026-12-25, all from the schematic: no block is drawn or extracted yet. The table is the run's own `spec/table.md`. Rows that the run could not measure, or that are unmet, are listed in `signoff/pending` with their best figures:
+
+- The two 3-sigma accuracy rows have no figure, because 13 of their 270 sample runs stop on a timestep failure at the dc sweep's first operating point. The 257 runs that finished give a lowest mean - 3 sigma of 1.1786 V and a highest mean + 3 sigma of 1.2267 V.
+- The model and controller rows are not built yet.
+
+That run ended SIGNOFF FAIL on one more row, the settled pass gate in bypass (`bypass_gate_settled`), whose figure of 0.047 mV the tool took for a figure in the wrong unit; it is now declared as printed, and its row below shows the figure from that run's logs, the largest of its 14 runs. The stretch rows gate nothing: PSRR at 100 kHz is missed (18.0 to 22.1 dB against 26 dB), and the amplifier's offset sigma was not measured, because 3 of its 30 sample runs stopped as the 3-sigma runs did.
+
+The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after a stuck controller's release, the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`) the settled gate while the tester holds VCORE (`bypass_gate_settled`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record and the CI time are recorded in `doc/runs`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output after enable, whole circuit, typical | at least 1.152, at most 1.248 | 1.1996 | V | tt | 1.1996 | 1.1996 | met on the schematic |
-| output after enable, whole circuit | at least 1.152, at most 1.248 | 1.189 | V | fast cload=0 iload=5m temp=105 vdd=1.6 | 1.189 | 1.2075 | met on the schematic |
+| output after enable, whole circuit, typical | at least 1.152, at most 1.248 | 1.2013 | V | tt | 1.2013 | 1.2013 | met on the schematic |
+| output after enable, whole circuit | at least 1.152, at most 1.248 | 1.2095 | V | slow cload=0 iload=10u temp=105 vdd=3.6 | 1.1924 | 1.2095 | met on the schematic |
 | lowest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | highest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| regulator loop phase margin, 10 uA to 5 mA, 0 to 100 pF | at least 45 | 60.804 | deg | fast cload=100p iload=10u temp=105 vdd=3.6 | 60.804 | 88.695 | met on the schematic |
-| bandgap loop phase margin | at least 45 | 75.39 | deg | slow temp=-40 vdd=1.6 | 75.39 | 84.07 | met on the schematic |
-| undershoot, 0.1 to 5 mA in 1 us on 100 pF | at most 150 | 134.69 | mV | slow temp=105 vdd=1.6 | 69.986 | 134.69 | met on the schematic |
-| enable to within 2 % of the final output | at most 50 | 23.017 | us | slow cload=0 iload=10u temp=105 vdd=1.6 | 9.3952 | 23.017 | met on the schematic |
-| output after a VIN ramp with EN tied high; bandgap and bias start-up | at least 1.152, at most 1.248 | 1.1901 | V | fast temp=105 tramp=10u vdd=1.6 | 1.1901 | 1.2066 | met on the schematic |
-| highest voltage across any npn13G2 or lv MOS junction, ramp and steady state | at most 1.5 | 1.2078 | V | slow temp=105 tramp=1m vdd=3.6 | 1.1901 | 1.2078 | met on the schematic |
-| PSRR at 1 kHz, 1 mA | at least 40 | 35.17 | dB | slow cload=0 temp=-40 vdd=1.6 | 35.17 | 53.622 | missed on the schematic |
-| quiescent current, divider included, no load | at most 120 | 87.606 | uA | tt | 87.606 | 87.606 | met on the schematic |
-| current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.039538 | uA | fast temp=105 vdd=1.6 | 0.024547 | 0.039538 | met on the schematic |
+| regulator loop phase margin, 10 uA to 5 mA, 0 to 100 pF | at least 45 | 66.809 | deg | fast cload=100p iload=10u temp=105 vdd=3.6 | 66.809 | 129.98 | met on the schematic |
+| bandgap loop phase margin | at least 45 | 59.72 | deg | slow temp=-40 vdd=1.6 | 59.72 | 76 | met on the schematic |
+| undershoot, 0.1 to 5 mA in 1 us on 100 pF | at most 150 | 106.04 | mV | slow temp=105 vdd=1.6 | 55.329 | 106.04 | met on the schematic |
+| enable to within 2 % of the final output | at most 50 | 28.066 | us | slow cload=0 iload=10u temp=105 vdd=1.6 | 8.2249 | 28.066 | met on the schematic |
+| output after a VIN ramp with EN tied high; bandgap and bias start-up | at least 1.152, at most 1.248 | 1.2085 | V | slow temp=105 tramp=10u vdd=3.6 | 1.1936 | 1.2085 | met on the schematic |
+| highest voltage across any npn13G2 or lv MOS junction, ramp and steady state | at most 1.5 | 1.2379 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1936 | 1.2379 | met on the schematic |
+| PSRR at 1 kHz, 1 mA | at least 40 | 48.136 | dB | slow cload=0 temp=105 vdd=1.6 | 48.136 | 55.049 | met on the schematic |
+| quiescent current, divider included, no load | at most 120 | 91.042 | uA | tt | 91.042 | 91.042 | met on the schematic |
+| current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.05858 | uA | fast temp=105 vdd=1.6 | 0.044319 | 0.05858 | met on the schematic |
 | largest difference in VOUT between the real-number model and the transistors | at most 5 |  | mV |  |  |  | not measured |
 | failed checks of the controller's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | checks that the controller's bench made | at least 1 |  |  |  |  |  | not measured |
@@ -50,18 +57,22 @@ Figures from `signoff run signoff/bantel.toml` on 2026-12-24 (the full sign-off 
 | worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| PSRR at 100 kHz, 1 mA | at least 26 | 17.489 | dB | slow cload=100p temp=105 vdd=3.6 | 17.489 | 20.788 | missed on the schematic (stretch) |
+| PSRR at 100 kHz, 1 mA | at least 26 | 18.026 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.026 | 22.071 | missed on the schematic (stretch) |
 | error amplifier offset, sigma | at most 3 |  | mV |  |  |  | not measured (stretch) |
-| highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2151 | V | slow cload=0 iload=10u temp=105 vdd=3.6 | 1.1891 | 1.2151 | met on the schematic |
-| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.2415 | V | slow cload=0 iload=10u temp=105 vdd=3.6 | 1.2167 | 1.2415 | met on the schematic |
-| output after enable with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples) | at least 1.152, at most 1.248 | 1.1662 | V | fast bgos=-4m temp=105 vdd=1.6 | 1.1662 | 1.2303 | met on the schematic |
-| highest output during a VIN ramp with EN tied high | at most 1.32 | 1.2078 | V | slow temp=105 tramp=1m vdd=3.6 | 1.1901 | 1.2078 | met on the schematic |
-| output after a VIN ramp with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples), cold | at least 1.152, at most 1.248 | 1.1692 | V | fast bgos=-4m temp=-40 tramp=10u vdd=1.6 | 1.1692 | 1.2269 | met on the schematic |
-| largest current out of the regulator into a forced VCORE swept from 0.9 to 1.32 V in bypass, where the pass device is weakest held off (negative where VCORE sinks more than the pass device leaks) | at most 1 | -0.031087 | uA | slow vdd=3.6 | -0.031294 | -0.031087 | met on the schematic |
+| highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2294 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1924 | 1.2294 | met on the schematic |
+| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.3135 | V | fast cload=0 iload=10u temp=-40 vdd=3.6 | 1.2195 | 1.3135 | met on the schematic |
+| output after enable with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples) | at least 1.152, at most 1.248 | 1.2338 | V | slow bgos=4m temp=105 vdd=3.6 | 1.1681 | 1.2338 | met on the schematic |
+| highest output during a VIN ramp with EN tied high | at most 1.32 | 1.2379 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1936 | 1.2379 | met on the schematic |
+| output after a VIN ramp with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples), cold | at least 1.152, at most 1.248 | 1.2304 | V | slow bgos=4m temp=-40 tramp=10u vdd=3.6 | 1.1705 | 1.2304 | met on the schematic |
+| largest current out of the regulator into a forced VCORE swept from 0.9 to 1.32 V in bypass, where the pass device is weakest held off (negative where VCORE sinks more than the pass device leaks) | at most 1 | -0.054384 | uA | slow vdd=3.6 | -0.054603 | -0.054384 | met on the schematic |
 | highest VCORE through bypass entry, exit and release against the tester's 10 ohm source | at most 1.32 | 1.2999 | V | tt temp=-40 vdd=1.6 | 1.2999 | 1.2999 | met on the schematic |
 | highest voltage across any npn13G2 or lv MOS junction, through start, bypass entry, the forced sweep, exit and release | at most 1.5 | 1.3199 | V | tt temp=-40 vdd=1.6 | 1.3199 | 1.3199 | met on the schematic |
-| time for VOUT to return within 1.2 V +-4 % after the tester releases VCORE with the test lines held as a stuck controller holds them | at most 50 | 12.392 | us | slow temp=105 vdd=1.6 | 10.259 | 12.392 | met on the schematic |
-| ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.5302 | mV | slow temp=-40 vdd=1.6 | -2.5302 | -1.7808 | met on the schematic |
+| time for VOUT to return within 1.2 V +-4 % after the tester releases VCORE with the test lines held as a stuck controller holds them | at most 50 | 12.35 | us | slow temp=105 vdd=1.6 | 9.4245 | 12.35 | met on the schematic |
+| highest output after a 5 mA to 10 uA load release with a 1 us edge | at most 1.32 | 1.3112 | V | slow cload=0 temp=105 vdd=1.6 | 1.2394 | 1.3112 | met on the schematic |
+| highest output while VIN steps from 1.6 to 3.6 V and back, each edge 2 V in 5.6 us, on 100 pF | at most 1.32 | 1.2782 | V | slow iload=10u temp=105 | 1.2362 | 1.2782 | met on the schematic |
+| lowest output after the tester releases VCORE at the end of a bypass exit, into 10 uA and 100 pF | at least 1.05 | 1.1692 | V | fast temp=-40 vdd=3.6 | 1.1692 | 1.2031 | met on the schematic |
+| peak-to-peak pass gate while the tester holds VCORE at 1.30 V with the amplifier on, before bypass entry and after exit | at most 5 | 0.046921 | mV | slow temp=105 vdd=1.6 | 0.0036649 | 0.046921 | met on the schematic |
+| ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.56 | mV | slow temp=-40 vdd=1.6 | -2.56 | -1.8001 | met on the schematic |
 
 ## Using it
 

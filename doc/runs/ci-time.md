@@ -26,7 +26,7 @@ The 15960 s of CPU are 33 minutes on 8 cores and 133 minutes on 2, so the run mi
 Where the time goes:
 
 - The dc bench's 300 sample runs take 20 s each on average. Most finish by Newton in about 10 s; the samples that fall back to ngspice's transient operating point take 1.5 to 18 minutes each, and 13 of them end without a figure all the same.
-- Two start-up runs at tt, 10 uA, -40 C and 3.6 V take 493 and 510 s, against a median of about 30 s for the bench. Both finish with their figures; the time goes to steps cut short around the bandgap's npn13G2 in the cold.
+- Two start-up runs at tt, 10 uA, -40 C and 3.6 V take 493 and 510 s, against a median of about 30 s for the bench. Both finish with their figures. A rerun of the first of them to 5.6 us, with every node written, spent its time in two bursts of steps of about 10 ps, at 5.048 us and at 5.144 us, just after EN rises: there the logic nodes of the start-up circuit, the level shifters' enables and en_logic's `ampen_nand` and `clampon` swing 3.6 V in under 3 ns, on nodes that carry no wire capacitance in the schematic.
 - The remaining benches take 10 to 50 s a run; their grids are the rows' own.
 
-The CI time stays on the pending list (`ci_time`). The next cuts to try are the transient fallback of the dc bench (the samples that take minutes), the two cold start-up runs, and a shorter settle window for `ac_loop`, whose settled-state check runs a 10 us transient at every one of its 120 points.
+The CI time stays on the pending list (`ci_time`). The next cuts to try are the transient fallback of the dc bench (the samples that take minutes), the two cold start-up runs (the drawn wires' capacitance on those logic nodes, which the schematic lacks, is the first suspect), and a shorter settle window for `ac_loop`, whose settled-state check runs a 10 us transient at every one of its 120 points.
