@@ -29,4 +29,4 @@ Where the time goes:
 - Two start-up runs at tt, 10 uA, -40 C and 3.6 V take 493 and 510 s, against a median of about 30 s for the bench. Both finish with their figures. A rerun of the first of them to 5.6 us, with every node written, spent its time in two bursts of steps of about 10 ps, at 5.048 us and at 5.144 us, just after EN rises: there the logic nodes of the start-up circuit, the level shifters' enables and en_logic's `ampen_nand` and `clampon` swing 3.6 V in under 3 ns, on nodes that carry no wire capacitance in the schematic.
 - The remaining benches take 10 to 50 s a run; their grids are the rows' own.
 
-The CI time stays on the pending list (`ci_time`). The next cuts to try are the transient fallback of the dc bench (the samples that take minutes), the two cold start-up runs (the drawn wires' capacitance on those logic nodes, which the schematic lacks, is the first suspect), and a shorter settle window for `ac_loop`, whose settled-state check runs a 10 us transient at every one of its 120 points.
+The CI time stays on the pending list (`ci_time`). The next cuts to try are the transient fallback of the dc bench (the samples that take minutes), the two cold start-up runs (an estimated 3 fF wire load on those logic nets cut them to 39 s each, but was not kept because it upset the dc samples: design note on logic nets without wire load), and a shorter settle window for `ac_loop`, whose settled-state check runs a 10 us transient at every one of its 120 points.
