@@ -10,10 +10,10 @@ column are rows of ``signoff/bantel.toml`` and of the locked limits it includes;
 a run named there is a one-off record under ``doc/runs``.
 
 Findings 20 to 29 come from runs of the first landed design, each at the named
-corner on the schematic. Findings 30 and 31 come from a review of the changed
-design (release assist, pass current floor, Miller resistor, output capacitor,
-cascoded bandgap and the loop-break ports) by a reviewer who had no part in it
-and was given only the specification and the changed netlists.
+corner on the schematic. Findings 30 and 31 come from an independent review of the
+changed design (release assist, pass current floor, Miller resistor, output
+capacitor, cascoded bandgap and the loop-break ports), made with only the
+specification and the changed netlists as its input.
 
 Findings on the plan
 --------------------
@@ -258,8 +258,9 @@ Findings on the first landing
      - medium
      - The start-up, ATEST, quiescent and bypass benches stop once settled
        and use 200 ns steps on their plateaus, and the ``dc`` bench is a DC
-       path. The whole run still takes longer than the aim (see the CI time
-       record).
+       path. The whole ``.ci/run`` still took 44.8 and 47.4 minutes in two
+       runs on a clean clone on 8 cores, over the aim, and stays on the
+       pending list (see the CI time record).
      - The CI time record
    * - 27
      - After bypass, the tester opened at 360 us into 10 uA and 100 pF and

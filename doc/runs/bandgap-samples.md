@@ -14,4 +14,4 @@ Every sample started and settled. Because the regulator's output is vref times a
 
 ## Earlier circuit
 
-The same testbench on the bandgap before this change (mirror unit w=12u l=24u, branch A's mirror of 192u/12u, an npn pair of 12 and 96 units, half-size output mirrors in the loop amplifier) gave a sigma of 8.25 mV at tt, 7.32 mV at slow and 8.93 mV at fast. Separate runs there with only the HBT or only the MOS mismatch sections (12 seeds at tt) gave 3.46 mV for the npn pair and 5.20 mV for the MOS devices. The design note on bandgap mismatch gives the share of each term in the present circuit.
+The same testbench on the bandgap before its ratios were built from whole units (mirror unit w=12u l=24u, branch A's mirror of 192u/12u, an npn pair of 12 and 96 units, half-size output mirrors in the loop amplifier) gave a sigma of 8.25 mV at tt, 7.32 mV at slow and 8.93 mV at fast. Separate runs there with only the HBT or only the MOS mismatch sections (12 seeds at tt) gave 3.46 mV for the npn pair and 5.20 mV for the MOS devices. The design note on bandgap mismatch gives the share of each term in the present circuit.

@@ -1,6 +1,13 @@
 # CI time
 
-`.ci/run` on a clean clone of the project, with an empty HOME, on the 8-core machine, 2026-12-25, schematic netlists: 2686 s (44.8 minutes) from start to the verdict, of which the `spec` check took 2654 s, the unit tests under a second, the planted fault 30 s and the lock under a second. Nothing else ran on the machine at the time.
+`.ci/run` on a clean clone of the project, with an empty HOME, on the 8-core machine, 2026-12-25, schematic netlists, twice with nothing else running on the machine:
+
+| Run | Whole `.ci/run` | `spec` check | planted fault | verdict |
+|---|---|---|---|---|
+| first | 2686 s (44.8 min) | 2654 s | 30 s | SIGNOFF FAIL, on the settled-gate row's unit only |
+| second, after that row was declared as printed | 2844 s (47.4 min) | 2804 s | 38 s | SIGNOFF OPEN |
+
+The unit tests and the lock took under a second each. The two runs simulated the same decks; the 158 s between them is the spread of the machine. The table below is from the first run.
 
 CPU time of each bench in that run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run:
 
