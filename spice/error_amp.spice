@@ -56,8 +56,4 @@ xrep_off irep enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only
 xkeep_top keep_high en vin vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
 xkeep_middle keep_low en keep_high vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
 xkeep_bottom gate en keep_low vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
-
-* wire loads
-xw_tail tail vss cparasitic c=20f
-xw_mirror mirror vss cparasitic c=20f
 .ends error_amp

@@ -1,7 +1,6 @@
 .subckt power_stage vin vss vout gate fb irep clampon clamponb divon divonb
-* the tap sits at vref_nominal/vout_nominal of vout; vref_nominal centres VOUT at tt, 3.3 V,
-* 27 C: with 1.0083 the start-up bench read 1.1974 V
-.param vref_nominal=1.0061 vout_nominal=1.2 divider_length=1700u
+* the tap sits 26 of 31 equal units up from the divider's ground, at 0.8387 of vout
+.param divider_unit=55u
 
 * pass device and replica
 xpass vout gate vin vin sg13_hv_pmos w=2500u l=0.5u ng=250 $ gm for undershoot, 5 mA at ss
@@ -19,8 +18,8 @@ xcout_a vout vss cap_cmim w=58u l=58u $ 5 pF
 xcout_b vout vss cap_cmim w=58u l=58u $ 5 pF
 
 * feedback divider
-xdiv_top vout fb vss rsil w=0.5u l={divider_length*(1-vref_nominal/vout_nominal)} $ 4 kohm
-xdiv_bottom fb divider_ground vss rsil w=0.5u l={divider_length*vref_nominal/vout_nominal} $ 20 kohm
+xdiv_top vout fb vss rsil w=0.5u l={5*divider_unit} $ 5 units, 3.9 kohm
+xdiv_bottom fb divider_ground vss rsil w=0.5u l={26*divider_unit} $ 26 units, 20 kohm
 xdiv_n divider_ground divon vss vss sg13_hv_nmos w=40u l=0.45u ng=4 $ small drop at 50 uA
 xdiv_p divider_ground divonb vss vin sg13_hv_pmos w=4u l=0.45u ng=1 $ completes gate
 
@@ -28,9 +27,4 @@ xdiv_p divider_ground divonb vss vin sg13_hv_pmos w=4u l=0.45u ng=1 $ completes 
 xclamp_p clamp_d clamponb vin vin sg13_hv_pmos w=20u l=0.5u ng=2 $ beats 20 uA pull-down
 xclamp_n clamp_d clampon vin vss sg13_hv_nmos w=4u l=0.5u ng=1 $ completes gate
 xr_clamp clamp_d gate vss rppd w=0.5u l=58u $ 30 kohm: the gate rises at about 20 uA at disable, so the Miller capacitor cannot lift VOUT
-
-* wire loads
-xw_gate gate vss cparasitic c=200f
-xw_vout vout vss cparasitic c=300f
-xw_fb fb vss cparasitic c=20f
 .ends power_stage
