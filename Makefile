@@ -1,6 +1,7 @@
 PYTHON ?= /usr/bin/python3
 KLAYOUT ?= klayout
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CONFIG := signoff/bantel.toml

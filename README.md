@@ -76,12 +76,14 @@ The rows down to the error amplifier's offset sigma are the specification's lock
 
 ## Using it
 
-The sign-off tool `signoff` must be on the path, with ngspice 45 and the SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The sign-off tool `signoff` must be on the path, with ngspice 45, KLayout, Magic and netgen, and the SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it runs |
 |---|---|
 | `make sim` | the whole regulator at typical: start-up from enable, with the output, settling time and peak printed |
-| `make test` | the unit tests, then `signoff run signoff/bantel.toml` over every corner, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make layout` | draws the core, `build/gds/ldo_core.gds`, with KLayout on the kit's PCells |
+| `make rules` | measures LU.b and the spacing beside wide lines on the drawn core with `tools/kit_rules.py` |
+| `make test` | the unit tests, `make rules`, then `signoff run signoff/ldo_core.toml` (the drawn core alone) and `signoff run signoff/bantel.toml` over every corner, then prints `signoff/pending` (this is what `.ci/run` calls) |
 
 ## Blocks
 
@@ -90,13 +92,13 @@ The sign-off tool `signoff` must be on the path, with ngspice 45 and the SG13G2 
 | bandgap | `spice/bandgap.spice` | Banba-form current-mode reference, vref about 1.0 V |
 | bg_startup | `spice/bg_startup.spice` | pulls the bandgap out of its zero-current state |
 | bias_ref | `spice/bias_ref.spice` | constant-current bias for the error amplifier, with `bias_ok` |
-| error_amp | `spice/error_amp.spice` | NMOS-input single stage with adaptive tail |
-| power_stage | `spice/power_stage.spice` | pass device and replica, Miller capacitor, rsil divider, divider and clamp switches |
+| error_amp | `spice/error_amp.spice` | NMOS-input single stage with adaptive tail (drawn, inside ldo_core) |
+| power_stage | `spice/power_stage.spice` | pass device and replica, Miller capacitor, rsil divider, divider and clamp switches (drawn, inside ldo_core) |
 | vcore_det | `spice/vcore_det.spice` | VCORE detector for `vcore_ok` |
 | level_shifter | `spice/level_shifter.spice` | core-level test lines to VIN level |
 | en_logic | `spice/en_logic.spice` | EN input and the gating of the switches |
 | tgate | `spice/tgate.spice` | ATEST switch |
-| ldo_core | `spice/ldo_core.spice` | error amplifier and power stage |
+| ldo_core | `spice/ldo_core.spice`, `layout/ldo_core.py` | error amplifier and power stage; drawn, and simulated from its extraction in every whole-circuit bench (doc/layout.md) |
 | bantel | `spice/bantel.spice` | the whole macro |
 
-The benches are plain ngspice decks in `benches/`. `tools/stress_probes.py` writes the junction-stress probes of every lv MOS and npn13G2 below the top cell into `build/stress/bantel.inc`, which the start-up, power-up and bypass benches include. Design notes are in `doc/notes`, one-off records in `doc/runs`, and the review of the plan in `doc/design_review.rst`.
+The benches are plain ngspice decks in `benches/`. `tools/merge_fingers.py` writes Magic's extraction of the core with each set of parallel fingers as one transistor, which is the core netlist of the whole-circuit benches. `tools/stress_probes.py` writes the junction-stress probes of every lv MOS and npn13G2 below the top cell into `build/stress/bantel.inc`, which the start-up, power-up and bypass benches include. Design notes are in `doc/notes`, one-off records in `doc/runs`, and the review of the plan in `doc/design_review.rst`.
