@@ -47,8 +47,8 @@ cload vout 0 {cload}
 + v(xbg.d1)=0.8 v(xbg.d2)=0.8 v(xbg.l1)={vdd-0.6} v(xbg.l2)={vdd-0.6}
 + v(xbg.nbias)=0.6 v(xbg.nsink)=0.6 v(xbg.vc)=1.4 v(kick)=0
 + v(xbias.pgb)={vdd-0.85} v(xbias.ng)=0.55 v(ibias)=0.65 v(xbias.sx)=0 v(bias_ok)={vdd}
-+ v(fb_amp)=1.0083 v(fb_divider)=1.0083 v(xcore.gate)={vdd-0.6} v(xcore.xamp.mirror)={vdd-0.6}
-+ v(xcore.xamp.tail)=0.38 v(xcore.irep)=0.62
++ v(fb_amp)=1.0083 v(fb_divider)=1.0083 v(xcore.gate)={vdd-0.6} v(xcore.xamp_mirror)={vdd-0.6}
++ v(xcore.xamp_tail)=0.38 v(xcore.irep)=0.62
 
 * vntol stays at its default here: with 1e-7 the operating point's transient fallback at slow,
 * 1.6 V, -40 C ran for more than 15 minutes, and with 1e-6 it takes under 2
@@ -59,10 +59,10 @@ let regulating = 0
 let first = vector(7)
 let second = vector(7)
 
-* The operating point is found by Newton iteration with gmin and source stepping. Where that
-* fails (cold, 1 to 5 mA) it is the end of a transient from zero with the supplies ramped over
-* 20 us, as the circuit itself starts, which need not be settled.
-optran 0 1 1 20n 60u 20u
+* Newton from the hints, then gmin and source stepping. Where all of them fail, the point is
+* the end of a transient from zero with the supplies ramped over 20 us, as the circuit itself
+* starts, which need not be settled.
+optran 1 1 1 20n 60u 20u
 op
 let first[0] = v(vout)
 let first[1] = v(xcore.gate)
@@ -70,7 +70,7 @@ let first[2] = v(fb_divider)
 let first[3] = v(vref)
 let first[4] = v(ibias)
 let first[5] = v(xcore.irep)
-let first[6] = v(xcore.xamp.tail)
+let first[6] = v(xcore.xamp_tail)
 let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3) and (v(vref) gt 0.9) and (v(vref) lt 1.1)
 
 * The same point is then held for 10 us in a transient. The point is settled where every node
@@ -87,10 +87,10 @@ let second[2] = v(fb_divider)[end]
 let second[3] = v(vref)[end]
 let second[4] = v(ibias)[end]
 let second[5] = v(xcore.irep)[end]
-let second[6] = v(xcore.xamp.tail)[end]
+let second[6] = v(xcore.xamp_tail)[end]
 let drift = vecmax(abs(second - first))
 let motion = 0
-foreach node vout xcore.gate fb_divider vref ibias xcore.irep xcore.xamp.tail
+foreach node vout xcore.gate fb_divider vref ibias xcore.irep xcore.xamp_tail
   let span = vecmax(v($node) * late - 1e9 * (1 - late)) + vecmax(-v($node) * late - 1e9 * (1 - late))
   let motion = max(motion, span)
 end

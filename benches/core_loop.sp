@@ -54,8 +54,8 @@ cload vout 0 {cload}
 
 * operating-point hints
 .nodeset v(vout)=1.2 v(vref)=1.0068 v(vraw)=1.0068 v(ibias)=0.69
-+ v(fb_amp)=1.0068 v(fb_divider)=1.0068 v(xcore.gate)={vdd-0.6} v(xcore.xamp.mirror)={vdd-0.6}
-+ v(xcore.xamp.tail)=0.38 v(xcore.irep)=0.62
++ v(fb_amp)=1.0068 v(fb_divider)=1.0068 v(xcore.gate)={vdd-0.6} v(xcore.xamp_mirror)={vdd-0.6}
++ v(xcore.xamp_tail)=0.38 v(xcore.irep)=0.62
 
 * vntol stays at 1e-6, as in the whole regulator's loop testbench, to keep the transient
 * fallback of the operating point short
@@ -77,7 +77,7 @@ let first[2] = v(fb_divider)
 let first[3] = v(vref)
 let first[4] = v(ibias)
 let first[5] = v(xcore.irep)
-let first[6] = v(xcore.xamp.tail)
+let first[6] = v(xcore.xamp_tail)
 let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3)
 
 * settling check
@@ -92,10 +92,10 @@ let second[2] = v(fb_divider)[end]
 let second[3] = v(vref)[end]
 let second[4] = v(ibias)[end]
 let second[5] = v(xcore.irep)[end]
-let second[6] = v(xcore.xamp.tail)[end]
+let second[6] = v(xcore.xamp_tail)[end]
 let drift = vecmax(abs(second - first))
 let motion = 0
-foreach node vout xcore.gate fb_divider vref ibias xcore.irep xcore.xamp.tail
+foreach node vout xcore.gate fb_divider vref ibias xcore.irep xcore.xamp_tail
   let span = vecmax(v($node) * late - 1e9 * (1 - late)) + vecmax(-v($node) * late - 1e9 * (1 - late))
   let motion = max(motion, span)
 end

@@ -20,10 +20,58 @@ At slow, -40 C all 30 samples finished (2 of them reached the first point throug
 
 The full sign-off run with that bench lost 44 of its 270 sample runs, at every temperature. Three causes were found. The supply was a behavioural source of the sweep variable, which ngspice's transient fallback does not ramp, so the fallback started the whole chip from a step and stopped on timestep failures in the npn13G2. The load was a plain current source that pulled VOUT below ground in that fallback. The hints were those of the bandgap before its cascodes.
 
-## Present bench
+## Third cut with a ramped supply
 
 The supply is an independent 3.3 V source with the sweep's offset added by a behavioural source in series, so the fallback ramps it, and the load follows tanh of VOUT over 0.1 V, which is a plain sink at 1.2 V. The hints come from a Newton solution of the present circuit at tt and 27 C. The first unit of the path changes nothing, so the figures and the return test use only Newton points, even where the first point came from the fallback. The pass current floor's pull node no longer floats (see the note on that node).
 
 At tt, -40 C, 25 of the 30 samples then ran by Newton in about 10 s each. The other five fell back to the transient, which took 1.5 to 4 minutes or more. Neither complete 27 C hints, hints from a settled transient of the same sample, a gradual hold of the bandgap and pass gate to their hints, nor more gmin and source steps let the failing samples converge, and rshunt of 1e10 or 1e11, gmin of 1e-10 or 1e-11, abstol of 1e-12 and vntol of 1e-6 did not either. The accuracy rows stay on the pending list with the figures of the samples that ran.
 
 The full sign-off run of 2026-12-25 (schematic, `signoff run signoff/bantel.toml` on a clean clone) lost 13 of the 270 sample runs: fast 105 C sample 28; fast 27 C samples 6, 14 and 20; slow 105 C sample 27; tt -40 C samples 8, 12, 17, 18 and 22; tt 27 C samples 5, 7 and 9. Each stopped at the sweep's first operating point, with Newton, the gmin and source steps and the transient fallback all ending on a timestep failure in a bandgap npn13G2 (`xdut.xbg.xq1_1`). The 257 runs that finished give a lowest mean - 3 sigma of 1.1786 V (fast, 105 C) and a highest mean + 3 sigma of 1.2267 V (slow, 105 C), with a sigma of 3.8 to 5.2 mV at each corner and temperature. These figures leave out the lost samples, so they are not the row's figure; a lost sample may sit anywhere in the spread.
+
+## Fourth cut: the path as a settled transient
+
+Two faults of the present bench were found in ngspice itself. The `optran 0 1 1 ...` line skips the plain Newton step, so no sample ever started from the hints, and the first point always came from gmin stepping or from the transient fallback. Where Newton does run, the first point converges from hints on every net in about 20 iterations, but the second point of a `.dc` sweep then turns to NaN at -40 C and is rescued only by another gmin stepping, about 1600 iterations. The same hints at 27 C let the whole `.dc` path run by Newton (fast, 27 C, sample 24, 182 iterations).
+
+The bench now walks the same path in time. Each grid point is the end of a 100 us plateau after a 50 us ramp, with steps of up to 50 us, and the operating point at the start is solved by Newton from hints on all 139 nets, taken from a settled run at tt and 27 C without mismatch. The transient fallback is switched off, so a sample whose operating point fails is voided within seconds. A run prints no figure unless every plateau moves by less than 0.1 mV over its last 50 us, the path returns to its first point within 0.1 mV and the reference ends between 0.9 and 1.1 V.
+
+Direct ngspice runs of the sign-off decks of 2026-12-25 (schematic, the committed blocks) gave these results:
+
+| Sample | CPU before (s) | CPU after (s) | Figures before | Figures after (offset mV, lowest V, highest V) |
+|---|---|---|---|---|
+| tt, -40 C, 8 | 115 | 13.7 | none | -0.226, 1.19645, 1.19968 |
+| tt, -40 C, 12 | 131 | 9.2 | none | 3.067, 1.19446, 1.19773 |
+| tt, -40 C, 17 | 99 | 13.7 | none | none (operating point failed) |
+| tt, -40 C, 18 | 185 | 9.5 | none | 0.273, 1.19690, 1.20007 |
+| tt, -40 C, 22 | 74 | 8.3 | none | 0.662, 1.20600, 1.20935 |
+| tt, 27 C, 5 | 103 | 4.6 | none | -0.225, 1.20551, 1.20949 |
+| tt, 27 C, 7 | 52 | 5.4 | none | -3.053, 1.20310, 1.20683 |
+| tt, 27 C, 9 | 109 | 5.2 | none | -0.474, 1.19822, 1.20193 |
+| fast, 27 C, 24 | 1031 | 4.3 | 0.782, 1.19300, 1.19719 | 0.783, 1.19331, 1.19709 |
+| slow, 105 C, 27 | 97 | 51 | none | none (timestep failure at 0.7 ms) |
+
+Where the old bench gave figures, the new ones agree within 10 uV in output and 0.5 uV in offset (tt, -40 C, samples 1 and 2). Fast, 27 C, sample 24 moved by 0.3 and 0.1 mV, because its old path started from the transient fallback's snapshot. A `.dc` run of the same sample from the new hints, all by Newton, gives 1.19331 and 1.19709 V, as the new bench does.
+
+## Present bench: hints by temperature on the extracted core
+
+With the core simulated from its extraction, the core's hints named nets that the extraction does not have (`xamp.tail` is `xamp_tail` there), and at -40 C half of the samples lost their operating point. The hints now name the extraction's nets, include the bandgap's `s1` net that the earlier list missed, and come in three sets, taken from settled runs at tt without mismatch at -40, 27 and 105 C. The deck carries a `hint_temp` parameter, and the control section sets it to the run's temperature with `alterparam` and parses the deck again with `reset`, so the nearest set is used. The mismatch draw of each sample is the same after `reset` (tt, -40 C, sample 1 gave the same three figures to the last printed digit).
+
+At -40 and 27 C every sample of every corner then starts by plain Newton, with no gmin step, in 6 to 18 s of CPU. At 105 C Newton does not converge from the hints, not even for the nominal circuit from its own converged solution with every node hinted to nine digits, with the nets held, or with a looser abstol, vntol, reltol or gmin. The gmin steps find the point for most samples, but the transient path then stops on an npn13G2 timestep failure at its first time point in 9 of 30 samples at fast, 105 C, and started with `uic` from the hints it stops the same way. At 105 C the path is therefore the `.dc` sweep of the third cut, in quarter steps from the same hints, with the same return test.
+
+`signoff sim signoff/bantel.toml dc --corner C --samples 30` at tt, slow and fast (extracted core, the other blocks from their schematics, with the estimated logic wire loads that the design note on logic nets tried and did not keep; at tt, -40 and 27 C the figures without them are the same to the last printed digit) lost 6 of the 270 runs of the 3-sigma rows, each with every gmin and source step failing at the first point: tt, 105 C, samples 1, 12 and 22; slow, 105 C, sample 3; fast, 105 C, samples 1 and 13. The runs of the offset row at fast are the same samples at 105 C, so that row lost samples 1 and 13 as well. Both 3-sigma rows and the offset row at fast therefore print no figure. The samples that finished give:
+
+| Corner | Temperature (C) | Samples | Mean - 3 sigma of lowest (V) | Mean + 3 sigma of highest (V) | Offset sigma (mV) |
+|---|---|---|---|---|---|
+| tt | -40 | 30 | 1.1850 | 1.2126 | 1.54 |
+| tt | 27 | 30 | 1.1852 | 1.2152 | 1.53 |
+| tt | 105 | 27 | 1.1825 | 1.2158 | 1.48 |
+| slow | -40 | 30 | 1.1895 | 1.2174 | 1.53 |
+| slow | 27 | 30 | 1.1911 | 1.2214 | 1.53 |
+| slow | 105 | 29 | 1.1906 | 1.2243 | 1.54 |
+| fast | -40 | 30 | 1.1824 | 1.2097 | 1.54 |
+| fast | 27 | 30 | 1.1817 | 1.2114 | 1.54 |
+| fast | 105 | 28 | 1.1774 | 1.2120 | 1.52 |
+
+The sigma is taken over the samples that finished, with n - 1. The lowest mean - 3 sigma is 1.1774 V (fast, 105 C) and the highest mean + 3 sigma is 1.2243 V (slow, 105 C), against 1.152 and 1.248 V; where samples are missing these are not the rows' figures. The offset row measured 1.53 mV at tt, as `signoff sim` printed it.
+
+The three corners took 1259, 1119 and 1139 s of CPU for their 120 runs each (the offset row adds 30 runs to the 90 of the 3-sigma rows), about 10 s a run. The longest runs were at 105 C, 180 s (tt, sample 5) and 154 s (slow, sample 27), in gmin stepping. The operating point at 105 C is still the weak part of the bench.
+

@@ -37,3 +37,15 @@ Where the time goes:
 - The remaining benches take 10 to 50 s a run; their grids are the rows' own.
 
 The CI time stays on the pending list (`ci_time`). The next cuts to try are the transient fallback of the dc bench (the samples that take minutes), the two cold start-up runs (an estimated 3 fF wire load on those logic nets cut them to 39 s each, but was not kept because it upset the dc samples: design note on logic nets without wire load), and a shorter settle window for `ac_loop`, whose settled-state check runs a 10 us transient at every one of its 120 points.
+
+## After the cuts of the dc, start-up and loop benches
+
+Single benches run with `signoff sim` on the 8-core machine while other simulations shared it, extracted core with the other blocks from their schematics, one ngspice thread a run, five runs at a time:
+
+| Bench | Runs | CPU (s) | Longest run (s) | Before (s) |
+|---|---|---|---|---|
+| dc, tt, slow and fast, 30 samples | 360 | 3517 | 180 | 6009 for 300 runs |
+| startup, every row's point | 73 | 1905 | 37 | 2892 |
+| ac_loop, tt only | 40 | 682 | 50 | 1616 for 120 runs |
+
+The dc bench runs 360 times here because `--corner` gives the offset row each corner; a whole sign-off runs it 300 times, about 2950 s at the same 9.8 s a run. The start-up figure was measured with estimated logic wire loads, which were not kept because one run lost its figure with them (design note on logic nets); without them the two cold runs take about 500 s each. The ac_loop runs take 17 s each on the extracted core: its hints cover only part of the circuit, so each of its four operating points (op, the settling transient and the two ac analyses) falls back to gmin stepping. The other benches were not rerun, so the sum is not yet measured; with them at their schematic times and ac_loop at 17 s a run, the sign-off comes to about 12300 s of CPU, still over the 10000 s that the 2-core limit allows.
