@@ -29,8 +29,10 @@ cok vcore_ok 0 20f
 .save v(vout)
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
-* a 50 ns step limit gives the same figures as 5 ns to within 0.5 mV
-tran 10n 68u 0 50n
+* A 50 ns step limit gave the same figures as 5 ns to within 0.5 mV on the schematic, but two
+* runs at -40 C and 3.6 V on the extracted core then stopped on an npn13G2 timestep failure
+* during start-up, so the limit is 20 ns.
+tran 10n 68u 0 20n
 if time[length(time) - 1] ge 67.9u
   meas tran settled avg v(vout) from=45u to=50u
 

@@ -45,3 +45,9 @@ move while the step collapses.
 Part of the trouble was a circuit state, not tolerances: the bandgap's start-up sense npn sat
 in hard saturation (see the note on the bandgap's start-up sense), and the failures after the
 bandgap had settled went away with that fix.
+
+## Load step on the extracted core
+
+The clean-clone CI run of 2026-12-25 with the extracted core lost the load-step runs at tt, -40 C, 3.6 V (0 and 100 pF) to the same failure in `xdut.xbg.xq1_1`, at 9.73 us, during start-up and before the load step. gmin=1e-15 let those two run on but stopped the run at fast, -40 C, 3.6 V, 0 pF at 7.30 us. A step limit of 20 ns in place of 50 ns, with the bench's other options unchanged, let all four run to the end with the same figures to within 0.5 mV.
+
+The whole bench with the 20 ns limit then lost the run at slow, -40 C, 3.6 V, 100 pF at 10.8 us instead, which had finished at 50 ns (62.06 mV, 1.2513 V). The 20 ns limit is kept because it also lets the fast-against-wcs-passives crossing at 0 pF, -40 C, 3.6 V run to the end (94.58 mV worst undershoot and 1.3042 V highest release peak over that crossing's runs), and the undershoot and release-peak rows stay on the pending list with the lost run.
