@@ -26,30 +26,33 @@ A current-mode bandgap on an npn13G2 pair sets a reference of about 1.0 V. A sin
 
 ## Results
 
-Figures from `signoff run signoff/bantel.toml` in `.ci/run` on a clean clone, 2026-12-25 (the run of 2844 s in the CI time record), all from the schematic: no block is drawn or extracted yet. The table is the run's own `spec/table.md`. Rows that the run could not measure, or that are unmet, are listed in `signoff/pending` with their best figures:
+Figures from `signoff run signoff/bantel.toml` in `.ci/run` on a clean clone, 2026-12-25 (the run of 2076 s in the CI time record). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF OPEN, and `signoff run signoff/ldo_core.toml` in the same CI run ended SIGNOFF PASS: the drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.96 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
 
-- The two 3-sigma accuracy rows have no figure, because 13 of their 270 sample runs stop on a timestep failure at the dc sweep's first operating point. The 257 runs that finished give a lowest mean - 3 sigma of 1.1786 V and a highest mean + 3 sigma of 1.2267 V.
+Rows that the run could not measure, or that are unmet, are listed in `signoff/pending` with their best figures:
+
+- The two 3-sigma accuracy rows have no figure, because 8 of their 270 sample runs, all at 105 C, find no operating point at the start of the dc path. The 262 runs that finished give a lowest mean - 3 sigma of 1.1778 V and a highest mean + 3 sigma of 1.2245 V.
+- The undershoot and release-peak rows have no figure, because the load-step run at slow, -40 C, 3.6 V, 100 pF stops on a timestep failure in the bandgap's npn13G2 during start-up. Every other run met, with at most 99.61 mV and 1.3099 V.
 - The model and controller rows are not built yet.
 
-That run ended SIGNOFF OPEN. The stretch rows gate nothing: PSRR at 100 kHz is missed (18.0 to 22.1 dB against 26 dB), and the amplifier's offset sigma was not measured, because 3 of its 30 sample runs stopped as the 3-sigma runs did.
+The stretch rows gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.53 mV against 3 mV.
 
-The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after a stuck controller's release, the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`) the settled gate while the tester holds VCORE (`bypass_gate_settled`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record and the CI time are recorded in `doc/runs`.
+The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after a stuck controller's release, the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`) the settled gate while the tester holds VCORE (`bypass_gate_settled`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings (on the schematic, and the load step also on the extracted core), the 1 us VIN step, the bandgap's sample record and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output after enable, whole circuit, typical | at least 1.152, at most 1.248 | 1.2013 | V | tt | 1.2013 | 1.2013 | met on the schematic |
-| output after enable, whole circuit | at least 1.152, at most 1.248 | 1.2095 | V | slow cload=0 iload=10u temp=105 vdd=3.6 | 1.1924 | 1.2095 | met on the schematic |
+| output after enable, whole circuit, typical | at least 1.152, at most 1.248 | 1.2001 | V | tt | 1.2001 | 1.2001 | met |
+| output after enable, whole circuit | at least 1.152, at most 1.248 | 1.1911 | V | fast cload=0 iload=5m temp=105 vdd=1.6 | 1.1911 | 1.2084 | met |
 | lowest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | highest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| regulator loop phase margin, 10 uA to 5 mA, 0 to 100 pF | at least 45 | 66.809 | deg | fast cload=100p iload=10u temp=105 vdd=3.6 | 66.809 | 129.98 | met on the schematic |
-| bandgap loop phase margin | at least 45 | 59.72 | deg | slow temp=-40 vdd=1.6 | 59.72 | 76 | met on the schematic |
-| undershoot, 0.1 to 5 mA in 1 us on 100 pF | at most 150 | 106.04 | mV | slow temp=105 vdd=1.6 | 55.329 | 106.04 | met on the schematic |
-| enable to within 2 % of the final output | at most 50 | 28.066 | us | slow cload=0 iload=10u temp=105 vdd=1.6 | 8.2249 | 28.066 | met on the schematic |
-| output after a VIN ramp with EN tied high; bandgap and bias start-up | at least 1.152, at most 1.248 | 1.2085 | V | slow temp=105 tramp=10u vdd=3.6 | 1.1936 | 1.2085 | met on the schematic |
-| highest voltage across any npn13G2 or lv MOS junction, ramp and steady state | at most 1.5 | 1.2379 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1936 | 1.2379 | met on the schematic |
-| PSRR at 1 kHz, 1 mA | at least 40 | 48.136 | dB | slow cload=0 temp=105 vdd=1.6 | 48.136 | 55.049 | met on the schematic |
-| quiescent current, divider included, no load | at most 120 | 91.042 | uA | tt | 91.042 | 91.042 | met on the schematic |
-| current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.05858 | uA | fast temp=105 vdd=1.6 | 0.044319 | 0.05858 | met on the schematic |
+| regulator loop phase margin, 10 uA to 5 mA, 0 to 100 pF | at least 45 | 56.747 | deg | slow cload=100p iload=5m temp=-40 vdd=3.6 | 56.747 | 131.97 | met |
+| bandgap loop phase margin | at least 45 | 59.72 | deg | slow temp=-40 vdd=1.6 | 59.72 | 76 | met |
+| undershoot, 0.1 to 5 mA in 1 us on 100 pF | at most 150 |  | mV |  |  |  | not measured |
+| enable to within 2 % of the final output | at most 50 | 28.123 | us | slow cload=0 iload=10u temp=105 vdd=1.6 | 8.2243 | 28.123 | met |
+| output after a VIN ramp with EN tied high; bandgap and bias start-up | at least 1.152, at most 1.248 | 1.1923 | V | fast temp=105 tramp=10u vdd=1.6 | 1.1923 | 1.2074 | met |
+| highest voltage across any npn13G2 or lv MOS junction, ramp and steady state | at most 1.5 | 1.235 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1923 | 1.235 | met |
+| PSRR at 1 kHz, 1 mA | at least 40 | 48.236 | dB | slow cload=0 temp=105 vdd=1.6 | 48.236 | 55.14 | met |
+| quiescent current, divider included, no load | at most 120 | 89.674 | uA | tt | 89.674 | 89.674 | met |
+| current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.058587 | uA | fast temp=105 vdd=1.6 | 0.04591 | 0.058587 | met |
 | largest difference in VOUT between the real-number model and the transistors | at most 5 |  | mV |  |  |  | not measured |
 | failed checks of the controller's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | checks that the controller's bench made | at least 1 |  |  |  |  |  | not measured |
@@ -57,22 +60,22 @@ The rows down to the error amplifier's offset sigma are the specification's lock
 | worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| PSRR at 100 kHz, 1 mA | at least 26 | 18.026 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.026 | 22.071 | missed on the schematic (stretch) |
-| error amplifier offset, sigma | at most 3 |  | mV |  |  |  | not measured (stretch) |
-| highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2294 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1924 | 1.2294 | met on the schematic |
-| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.3135 | V | fast cload=0 iload=10u temp=-40 vdd=3.6 | 1.2195 | 1.3135 | met on the schematic |
-| output after enable with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples) | at least 1.152, at most 1.248 | 1.2338 | V | slow bgos=4m temp=105 vdd=3.6 | 1.1681 | 1.2338 | met on the schematic |
-| highest output during a VIN ramp with EN tied high | at most 1.32 | 1.2379 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1936 | 1.2379 | met on the schematic |
-| output after a VIN ramp with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples), cold | at least 1.152, at most 1.248 | 1.2304 | V | slow bgos=4m temp=-40 tramp=10u vdd=3.6 | 1.1705 | 1.2304 | met on the schematic |
-| largest current out of the regulator into a forced VCORE swept from 0.9 to 1.32 V in bypass, where the pass device is weakest held off (negative where VCORE sinks more than the pass device leaks) | at most 1 | -0.054384 | uA | slow vdd=3.6 | -0.054603 | -0.054384 | met on the schematic |
-| highest VCORE through bypass entry, exit and release against the tester's 10 ohm source | at most 1.32 | 1.2999 | V | tt temp=-40 vdd=1.6 | 1.2999 | 1.2999 | met on the schematic |
-| highest voltage across any npn13G2 or lv MOS junction, through start, bypass entry, the forced sweep, exit and release | at most 1.5 | 1.3199 | V | tt temp=-40 vdd=1.6 | 1.3199 | 1.3199 | met on the schematic |
-| time for VOUT to return within 1.2 V +-4 % after the tester releases VCORE with the test lines held as a stuck controller holds them | at most 50 | 12.35 | us | slow temp=105 vdd=1.6 | 9.4245 | 12.35 | met on the schematic |
-| highest output after a 5 mA to 10 uA load release with a 1 us edge | at most 1.32 | 1.3112 | V | slow cload=0 temp=105 vdd=1.6 | 1.2394 | 1.3112 | met on the schematic |
-| highest output while VIN steps from 1.6 to 3.6 V and back, each edge 2 V in 5.6 us, on 100 pF | at most 1.32 | 1.2782 | V | slow iload=10u temp=105 | 1.2362 | 1.2782 | met on the schematic |
-| lowest output after the tester releases VCORE at the end of a bypass exit, into 10 uA and 100 pF | at least 1.05 | 1.1692 | V | fast temp=-40 vdd=3.6 | 1.1692 | 1.2031 | met on the schematic |
-| peak-to-peak pass gate while the tester holds VCORE at 1.30 V with the amplifier on, before bypass entry and after exit | at most 5 | 0.046921 | mV | slow temp=105 vdd=1.6 | 0.0036649 | 0.046921 | met on the schematic |
-| ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.56 | mV | slow temp=-40 vdd=1.6 | -2.56 | -1.8001 | met on the schematic |
+| PSRR at 100 kHz, 1 mA | at least 26 | 18.277 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.277 | 22.33 | missed (stretch) |
+| error amplifier offset, sigma | at most 3 | 1.5319 | mV | tt, sigma of 30 samples | 1.5319 | 1.5319 | met (stretch) |
+| highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2266 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.2266 | met |
+| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.3135 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.2182 | 1.3135 | met |
+| output after enable with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples) | at least 1.152, at most 1.248 | 1.1668 | V | fast bgos=-4m temp=105 vdd=1.6 | 1.1668 | 1.2327 | met |
+| highest output during a VIN ramp with EN tied high | at most 1.32 | 1.235 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1923 | 1.235 | met |
+| output after a VIN ramp with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples), cold | at least 1.152, at most 1.248 | 1.1692 | V | fast bgos=-4m temp=-40 tramp=10u vdd=1.6 | 1.1692 | 1.2292 | met |
+| largest current out of the regulator into a forced VCORE swept from 0.9 to 1.32 V in bypass, where the pass device is weakest held off (negative where VCORE sinks more than the pass device leaks) | at most 1 | -0.054221 | uA | slow vdd=3.6 | -0.054442 | -0.054221 | met |
+| highest VCORE through bypass entry, exit and release against the tester's 10 ohm source | at most 1.32 | 1.2999 | V | tt temp=-40 vdd=1.6 | 1.2999 | 1.2999 | met |
+| highest voltage across any npn13G2 or lv MOS junction, through start, bypass entry, the forced sweep, exit and release | at most 1.5 | 1.3199 | V | tt temp=-40 vdd=1.6 | 1.3199 | 1.3199 | met |
+| time for VOUT to return within 1.2 V +-4 % after the tester releases VCORE with the test lines held as a stuck controller holds them | at most 50 | 12.399 | us | slow temp=105 vdd=1.6 | 9.4958 | 12.399 | met |
+| highest output after a 5 mA to 10 uA load release with a 1 us edge | at most 1.32 |  | V |  |  |  | not measured |
+| highest output while VIN steps from 1.6 to 3.6 V and back, each edge 2 V in 5.6 us, on 100 pF | at most 1.32 | 1.2812 | V | slow iload=10u temp=105 | 1.2352 | 1.2812 | met |
+| lowest output after the tester releases VCORE at the end of a bypass exit, into 10 uA and 100 pF | at least 1.05 | 1.1829 | V | fast temp=105 vdd=1.6 | 1.1829 | 1.2034 | met |
+| peak-to-peak pass gate while the tester holds VCORE at 1.30 V with the amplifier on, before bypass entry and after exit | at most 5 | 0.047302 | mV | slow temp=105 vdd=1.6 | 0.0039018 | 0.047302 | met |
+| ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.5614 | mV | slow temp=-40 vdd=1.6 | -2.5614 | -1.8009 | met |
 
 ## Using it
 

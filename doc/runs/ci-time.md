@@ -2,26 +2,31 @@
 
 ## Extracted core
 
-`.ci/run` on a clean clone, with an empty HOME, on the 8-core machine, 2026-12-25, with the drawn core simulated from its extraction (fingers merged) and the other blocks from their schematics, took 1945 s (32.4 minutes) of wall time: `make build` (layout, extraction) and the unit tests about a minute, `signoff run signoff/ldo_core.toml` 98 s (its loop row 83 s), and `signoff/bantel.toml` about 29 minutes, of which the spec check took 1800 s and the planted fault 42 s. That run ended SIGNOFF FAIL on two load-step runs that stopped on an npn13G2 timestep failure at tt, -40 C, 3.6 V; the load-step bench then took gmin=1e-15 and was rerun at every corner with the same figures elsewhere.
+`.ci/run` on a clean clone, with an empty HOME, on the 8-core machine, 2026-12-25, with the drawn core simulated from its extraction (fingers merged) and the other blocks from their schematics, nothing else running on the machine:
 
-CPU time of each bench in that run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run, nothing else running on the machine:
+| Run | Whole `.ci/run` | `signoff/ldo_core.toml` | `bantel` spec check | planted fault | verdict |
+|---|---|---|---|---|---|
+| first | 1945 s (32.4 min) | about 100 s | 1800 s | 42 s | SIGNOFF PASS on the core, SIGNOFF FAIL on bantel: two load-step runs lost to an npn13G2 timestep failure |
+| second, with the load step's 20 ns step limit and its pending rows | 2076 s (34.6 min) | about 140 s | 1891 s | 39 s | SIGNOFF PASS on the core, SIGNOFF OPEN on bantel |
+
+`make build` (layout, extraction, merge) and the unit tests took about a minute. CPU time of each bench in the second run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run:
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
-| dc | 300 | 2830 | 354 |
-| startup | 73 | 2165 | 62 |
-| powerup | 48 | 2073 | 68 |
-| ac_loop | 120 | 1962 | 63 |
-| bypass | 14 | 1068 | 105 |
-| load_step | 36 | 977 | 41 |
-| atest | 12 | 819 | 88 |
-| bypass_release | 12 | 806 | 86 |
-| psrr | 24 | 768 | 45 |
-| line_step | 12 | 532 | 58 |
-| quiescent | 1 | 52 | 52 |
-| all | 652 | 14050 | |
+| dc | 300 | 3221 | 368 |
+| startup | 73 | 2672 | 61 |
+| ac_loop | 120 | 2053 | 65 |
+| powerup | 48 | 1787 | 63 |
+| load_step | 36 | 1357 | 57 |
+| bypass | 14 | 979 | 85 |
+| bypass_release | 12 | 751 | 75 |
+| atest | 12 | 726 | 71 |
+| psrr | 24 | 636 | 33 |
+| line_step | 12 | 537 | 56 |
+| quiescent | 1 | 40 | 40 |
+| all | 664 | 14760 | |
 
-With `bg_loop` and the core's own 48 loop runs, the simulations take about 14700 s of CPU, about 31 minutes on 8 cores and over 120 minutes on 2, so the run misses both the 25 minutes on 8 cores and the 120 minutes on 2; `ci_time` stays on the pending list. The dc bench's time fell from 6009 to 2830 s with its walk in time from Newton hints (design note on the dc sweep), and neither cold start-up run took over 62 s in this run, against about 500 s on the schematic. The extracted core makes every other bench 10 to 50 % slower than on the schematic. The next cuts to try are complete operating-point hints in `ac_loop` (each of its operating points still goes through gmin stepping) and the 200 ns step limit of the 1 ms power-up ramp.
+With `bg_loop` and the core's own 48 loop runs the simulations take about 15500 s of CPU, over 120 minutes on 2 cores, and the run misses the 25 minutes on 8 cores, so `ci_time` stays on the pending list. The dc bench fell from 6009 to about 3200 s with its walk in time from Newton hints (design note on the dc sweep), and no start-up run took over 61 s, against two of about 500 s on the schematic. The extracted core makes most other benches 10 to 50 % slower than on the schematic, and the load step's 20 ns step limit costs about 400 s. The next cuts to try are complete operating-point hints in `ac_loop`, whose operating points still go through gmin stepping, and the 200 ns step limit of the 1 ms power-up ramp.
 
 ## Schematic
 

@@ -45,3 +45,7 @@ The quiescent row of the specification is set at typical (91.0 uA in the sign-of
 - `atest` at ss, passives bcs, -40 C ran to the end at both supplies, but took about 14 minutes of CPU a run, against at most a minute at the locked corners; a rerun of the 1.6 V deck had reached 16.7 us after 150 s and 29.4 us after 330 s of its 430 us, so the time goes into the VIN ramp (0 to 20 us) and the start-up after it, in steps of about 1 ns; where exactly was not looked into. It is outside CI and no row missed, so it is only recorded here.
 
 The whole command took 31 minutes on 8 cores (137 minutes of CPU).
+
+## Load step on the extracted core
+
+`signoff sim benches/crossings.toml load_step --corner ff_passives_wcs` on 2026-12-25, with the drawn core from its extraction and the load-step bench's 20 ns step limit, ran all 12 points to the end: worst undershoot 94.58 mV at 105 C and 1.6 V, highest release peak 1.3042 V at 0 pF, 105 C and 1.6 V, so the case is off the pending list. The ss-against-bcs-passives crossing was not rerun on the extracted core.
