@@ -161,14 +161,18 @@ class Mos:
     def line(self, side, net):
         """contacts all along the gate bar under an M1 line; for wide fingers with inside bars"""
         edge = self.y1 if side > 0 else self.y0
-        near, far = edge + side * 0.18, edge + side * 0.68
-        ya, yb = min(near, far), max(near, far)
-        xa, xb = self.polys[0][0] - 0.2, self.polys[-1][1] + 0.2
-        box("poly", xa, ya, xb, yb)
-        if self.kind == "p":
-            box("psd", xa - 0.3, ya - 0.3, xb + 0.3, yb + 0.3)
-        cuts("cont", xa + 0.07, ya + 0.17, xb - 0.07, yb - 0.17, 0.16, 0.25)
-        return box("m1", xa, ya, xb, yb, net)
+        ya = edge + 0.18 if side > 0 else edge - 0.68
+        return contacted_line(self.polys[0][0] - 0.2, self.polys[-1][1] + 0.2, ya, net, self.kind == "p")
+
+
+def contacted_line(xa, xb, ya, net, psd):
+    """a 0.5 um poly bar with a row of contacts under an M1 line of the same size"""
+    yb = ya + 0.5
+    box("poly", xa, ya, xb, yb)
+    if psd:
+        box("psd", xa - 0.3, ya - 0.3, xb + 0.3, yb + 0.3)
+    cuts("cont", xa + 0.07, ya + 0.17, xb - 0.07, yb - 0.17, 0.16, 0.25)
+    return box("m1", xa, ya, xb, yb, net)
 
 
 # routing
@@ -300,10 +304,8 @@ def pass_row():
 
     # gate line over every piece, with the replica's finger joined in poly
     xa, xb = pieces[0].polys[0][0] - 0.2, pieces[-1].polys[-1][1] + 0.2
-    box("poly", xa, 10.18, xb, 10.68)
     box("psd", xa - 0.3, 9.9, xb + 0.3, 10.98)
-    cuts("cont", xa + 0.07, 10.35, xb - 0.07, 10.51, 0.16, 0.25)
-    gate_line = box("m1", xa, 10.18, xb, 10.68, "gate")
+    contacted_line(xa, xb, 10.18, "gate", False)
     finger = replica.polys[0]
     box("poly", finger[0], 2.6, finger[1], 10.3)
 
@@ -322,8 +324,8 @@ def pass_row():
     box("m2", left, 5.2, right, 9.7, "vout")
 
     # M4 doubling, kept off the channel where trunks come down
-    vin_bus = box("m4", left, -2.2, right, 4.8, "vin")
-    vout_bus = box("m4", left, 5.2, right, 9.7, "vout")
+    box("m4", left, -2.2, right, 4.8, "vin")
+    box("m4", left, 5.2, right, 9.7, "vout")
     x = left + 1.0
     while x + 3.0 < right:
         if not (CHANNEL_LEFT - 1.0 < x + 3.0 and x < CHANNEL_RIGHT + 1.0):
@@ -353,10 +355,9 @@ def pass_row():
     x, w = TRUNK["irep"]
     via("m2", x - w / 2, 0.6, x + w / 2, 1.9, "irep")
     reach["irep"] += [0.6]
-    return vout_bus, vin_bus, gate_line
 
 
-vout_bus, vin_bus, gate_line = pass_row()
+pass_row()
 
 
 # matched groups
@@ -379,10 +380,8 @@ def mirror_load(y):
     gate_bar = units[0].inside([s for m in b_units for s in m.parity("odd")], 6.7, h - 0.3, "gate")
     active = [m for m in units if m.role != "D"]
     xa, xb = active[0].polys[0][0] - 0.2, active[-1].polys[-1][1] + 0.2
-    box("poly", xa, units[0].y1 + 0.18, xb, units[0].y1 + 0.68)
     box("psd", units[0].x0 - 0.3, units[0].y1, units[-1].x1 + 0.3, units[0].y1 + 0.98)
-    cuts("cont", xa + 0.07, units[0].y1 + 0.35, xb - 0.07, units[0].y1 + 0.51, 0.16, 0.25)
-    line = box("m1", xa, units[0].y1 + 0.18, xb, units[0].y1 + 0.68, "mirror")
+    contacted_line(xa, xb, units[0].y1 + 0.18, "mirror", False)
     first = a_units[0].parity("odd")[0]
     c = (first[0] + first[1]) / 2
     via("m1", c - 0.2, units[0].y1 + 0.23, c + 0.2, units[0].y1 + 0.63, "mirror")

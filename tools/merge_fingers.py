@@ -23,7 +23,7 @@ def value(text):
 
 
 def merge(lines):
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         match = MOS.match(line.strip())
         if not match:
@@ -39,7 +39,6 @@ def merge(lines):
             groups[key] = {"name": name, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
                            "extra": {k: v for k, v in params.items()
                                      if k not in ("w", "l", "ng", "m", "ad", "as", "pd", "ps")}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         count = int(params.get("m", "1")) * int(params.get("ng", "1"))
@@ -59,7 +58,7 @@ def merge(lines):
                         f"ng={g['ng']} ad={g['ad']:.5g} as={g['as']:.5g} pd={g['pd']:.5g} ps={g['ps']:.5g} {extra}".rstrip())
         else:
             text.append(item)
-    return text, len(order)
+    return text, len(groups)
 
 
 def main():
