@@ -8,8 +8,9 @@
 |---|---|---|---|---|---|
 | first | 1945 s (32.4 min) | about 100 s | 1800 s | 42 s | SIGNOFF PASS on the core, SIGNOFF FAIL on bantel: two load-step runs lost to an npn13G2 timestep failure |
 | second, with the load step's 20 ns step limit and its pending rows | 2076 s (34.6 min) | about 140 s | 1891 s | 39 s | SIGNOFF PASS on the core, SIGNOFF OPEN on bantel |
+| third, after a refactor of the layout script that left the GDS identical | 2311 s (38.5 min) | about 140 s | 2142 s | about 40 s | SIGNOFF PASS on the core, SIGNOFF OPEN on bantel |
 
-`make build` (layout, extraction, merge) and the unit tests took about a minute. CPU time of each bench in the second run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run:
+`make build` (layout, extraction, merge) and the unit tests took about a minute. The third run simulated the same netlists as the second; the 235 s between them is the spread of the machine. CPU time of each bench in the second run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run:
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
