@@ -8,13 +8,13 @@ CONFIG := signoff/bantel.toml
 NETLISTS := $(wildcard spice/*.spice)
 TOP_NETS := vin 0 vout en amp_off clamp div_open ref_obs vcore_ok atest
 
-.PHONY: all build layout rules sim test units signoff pending clean
+.PHONY: all build layout rules sim test units signoff pending records clean
 
 all: build
 
 CORE_NETLISTS := spice/ldo_core.spice spice/error_amp.spice spice/power_stage.spice
 
-build: build/stress/bantel.inc layout build/extracted/ldo_core_merged.spice
+build: build/stress/bantel.inc layout build/extracted/ldo_core_merged.spice build/ctrl/bantel_ctrl.spice
 
 layout: build/gds/ldo_core.gds
 
@@ -41,9 +41,39 @@ build/stress/bantel.inc: tools/stress_probes.py $(NETLISTS)
 	$(PYTHON) tools/stress_probes.py --top bantel --instance xdut --nets "$(TOP_NETS)" \
 		--output $@ $(NETLISTS)
 
+# the test-mode controller in the kit's standard cells, for the bypass benches
+build/ctrl/bantel_ctrl.spice: rtl/bantel_ctrl.sv tools/ctrl_synth.tcl tools/ctrl_spice.py
+	mkdir -p $(dir $@)
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/ctrl/synth.log -c tools/ctrl_synth.tcl
+	$(PYTHON) tools/ctrl_spice.py build/ctrl/bantel_ctrl.json \
+		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
 # the whole regulator at typical
 sim: build
 	signoff sim $(CONFIG) startup --corner tt
+
+# model records too long for CI, from the model bench's parameters at tt, 27 C
+MODEL_RUN := build/model/tt
+records:
+	rm -rf $(MODEL_RUN)
+	signoff sim $(CONFIG) model --corner tt --at temp=27 --out $(MODEL_RUN)
+	$(PYTHON) tools/model_records.py $(MODEL_RUN)/spec/model/*/parameters.sv doc/runs/model-records.md \
+		--run "`signoff sim` of the model bench at tt, 27 C, extracted core, $$(date -u +%F)"
+
+# datasheet curves at typical, run by hand and committed
+PLOT_AT := --corner tt --at vdd=3.3 --at temp=27 --at cload=100p
+.PHONY: plots
+plots: build/stress/bantel.inc build/extracted/ldo_core_merged.spice
+	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
+	build/venv/bin/python -c 'import matplotlib' 2>/dev/null || build/venv/bin/pip install matplotlib==3.11.2
+	signoff sim $(CONFIG) dc --corner tt --samples 0 --at temp=27 --out build/plots/dc
+	signoff sim $(CONFIG) ac_loop $(PLOT_AT) --at iload=10u --out build/plots/ac_loop_10u
+	signoff sim $(CONFIG) ac_loop $(PLOT_AT) --at iload=1m --at supply_sweep=1 --out build/plots/ac_loop_1m
+	signoff sim $(CONFIG) ac_loop $(PLOT_AT) --at iload=5m --out build/plots/ac_loop_5m
+	signoff sim $(CONFIG) psrr $(PLOT_AT) --out build/plots/psrr
+	signoff sim $(CONFIG) load_step $(PLOT_AT) --out build/plots/load_step
+	signoff sim $(CONFIG) startup $(PLOT_AT) --at iload=1m --at bgos=0 --out build/plots/startup
+	build/venv/bin/python tools/plots.py build/plots doc/plots
 
 units:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -1,6 +1,7 @@
 Bantel regulator loop gain by injection at the feedback input
 .include spice/ldo_core.spice
-.param iload=1m cload=100p
+.param iload=1m cload=100p supply_sweep=0
+.csparam supply_sweep={supply_sweep}
 
 * supply
 vsup sup 0 {vdd}
@@ -54,6 +55,10 @@ cload vout 0 {cload}
 * 1.6 V, -40 C ran for more than 15 minutes, and with 1e-6 it takes under 2
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6 itl1=1000
 .control
+* one frequency column and a header in every data file
+set wr_singlescale
+set wr_vecnames
+
 let tv = 0
 let regulating = 0
 let first = vector(7)
@@ -164,6 +169,21 @@ if settled
       echo "ugf_hz = $&ugf"
       echo "pm_deg = $&margin"
     end
+
+    * curves for the datasheet
+    wrdata loop_gain.txt tdb tphase
+  end
+
+  * Supply rejection around the same point, for the datasheet only. It adds an ac analysis
+  * and its operating point, so it runs only when supply_sweep is set.
+  if supply_sweep <> 0
+    alter vinject acmag=0
+    alter iinject acmag=0
+    alter vsup acmag=1
+    ac dec 40 10 1g
+    let psrr = db(v(vin)/v(vout))
+    let vref_psrr = db(v(vin)/v(vref))
+    wrdata supply_rejection.txt psrr vref_psrr
   end
 end
 .endc

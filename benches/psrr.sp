@@ -89,6 +89,11 @@ if $regulating
   echo "psrr_100k_db = $&psrr100k"
   echo "vref_psrr_1k_db = $&vref1k"
   echo "vref_psrr_100k_db = $&vref100k"
+
+  * tones for the datasheet
+  echo "frequency psrr vref_psrr" > psrr_tones.txt
+  echo "1e3 $&psrr1k $&vref1k" >> psrr_tones.txt
+  echo "1e5 $&psrr100k $&vref100k" >> psrr_tones.txt
 end
 .endc
 .end

@@ -45,6 +45,11 @@ if time[length(time) - 1] ge 99.9u
   echo "vout_v = $&vfinal"
   echo "settle_us = $&settle"
   echo "vout_peak_v = $&peak"
+
+  * curves for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup.txt v(vout) v(en)
 else
   echo "startup: transient stopped early"
 end

@@ -154,11 +154,12 @@ Findings on the plan
        DIV_OPEN fell together, the amplifier saw fb at 0.75 V against a 1.0 V
        reference and drove the pass device into the tester far above 5 mA.
      - high
-     - For the controller, which is not built yet: it is reset from
-       ``vcore_ok`` alone, never from the core's ``por_n``, and a ``por_n``
-       pulse during bypass is a case of its bench. Until then the case stands
-       on the pending list.
-     - The controller's bench (not built)
+     - The controller's mode and its four lines are reset from ``vcore_ok``
+       alone. The core's ``por_n`` clears only the serial port (a frame in
+       progress and the unlock), so a core reset during bypass leaves the
+       tester in charge.
+     - ``controller_bench``: a ``por_n`` pulse in bypass with VCORE at 0.9 V
+       and VIN at 3.6 V, with the lines checked unchanged
    * - 18
      - Junction stress was measured only in the power-up bench, with EN tied
        high, so nodes biased from branches that EN turns off, and the enable,

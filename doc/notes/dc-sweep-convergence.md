@@ -75,3 +75,7 @@ The sigma is taken over the samples that finished, with n - 1. The lowest mean -
 
 The three corners took 1259, 1119 and 1139 s of CPU for their 120 runs each (the offset row adds 30 runs to the 90 of the 3-sigma rows), about 10 s a run. The longest runs were at 105 C, 180 s (tt, sample 5) and 154 s (slow, sample 27), in gmin stepping. The operating point at 105 C is still the weak part of the bench.
 
+
+## Hot samples walked from 27 C
+
+The lost samples are all at 105 C, where the path is a DC sweep whose first point is found by Newton from the 105 C hints. The sweep was tried as a nested `dc` over temperature, starting from the 27 C hints at 27 C and walking to 105 C, each temperature's path starting from the end of the one before. For the samples that ran both ways the figures agreed to the last printed digit (tt, 105 C, sample 2: 1.20363 V, 1.20845 V, 1.29869 mV), and the walk recovered the lost samples 1, 9 and 12 at tt. `signoff sim signoff/bantel.toml dc --corner tt --at temp=105` (30 samples, extracted core, 2026-12-25) still lost 2 of 30 with two steps of 39 C (samples 18 and 22) and 2 of 30 with six steps of 13 C (samples 12 and 22), each on the first point at 105 C after the path at the temperature below had converged, and the six steps cost about 6 s more a run. The walk was not kept, and the rows stay on the pending list with their figures from the runs that finish.

@@ -51,3 +51,7 @@ bandgap had settled went away with that fix.
 The clean-clone CI run of 2026-12-25 with the extracted core lost the load-step runs at tt, -40 C, 3.6 V (0 and 100 pF) to the same failure in `xdut.xbg.xq1_1`, at 9.73 us, during start-up and before the load step. gmin=1e-15 let those two run on but stopped the run at fast, -40 C, 3.6 V, 0 pF at 7.30 us. A step limit of 20 ns in place of 50 ns, with the bench's other options unchanged, let all four run to the end with the same figures to within 0.5 mV.
 
 The whole bench with the 20 ns limit then lost the run at slow, -40 C, 3.6 V, 100 pF at 10.8 us instead, which had finished at 50 ns (62.06 mV, 1.2513 V). The 20 ns limit is kept because it also lets the fast-against-wcs-passives crossing at 0 pF, -40 C, 3.6 V run to the end (94.58 mV worst undershoot and 1.3042 V highest release peak over that crossing's runs), and the undershoot and release-peak rows stay on the pending list with the lost run.
+
+## Load step from the regulating point
+
+The load-step bench now starts from a Newton operating point at 3.3 V and 1 mA, from the same hints as the dc bench (`benches/hints.inc`), walks the supply to the run's own value and the load to 0.1 mA over 10 us, and steps at 25 us, so no run goes through start-up. A first try let the load's piecewise-linear table end at the release, and ngspice's `pwl` in a behavioural source extrapolates from its last two points, so the sink turned into a source and drove VOUT to 4.28 V at slow, -40 C, 3.6 V; the table now ends at 1 s. With that, `signoff sim signoff/bantel.toml load_step` at tt, slow and fast (36 runs, extracted core, 2026-12-25) finished every run, the lost one included (62.08 mV and 1.2511 V), with the worst undershoot 98.80 mV and the highest release peak 1.3098 V, both at slow, 105 C, 1.6 V, within 1.2 mV and 0.1 mV of the runs through start-up. The 36 runs took 734 s of CPU against 1357 s.

@@ -1,0 +1,136 @@
+# Bantel capacitorless LDO regulator, IHP SG13G2
+
+## Description
+
+Bantel supplies the 1.2 V core domain (VCORE) of a microcontroller from a 1.6 to 3.6 V supply. It delivers 10 uA to 5 mA into 0 to 100 pF of on-die decoupling and needs no external capacitor and no pin for one. A test mode lets the production tester force VCORE itself (bypass), for IDDQ and minimum-voltage screening, and read the reference on the analog test pin ATEST.
+
+A current-mode bandgap sets a reference of about 1.0 V. A single-stage NMOS-input error amplifier drives the gate of an sg13_hv PMOS pass device, and an rsil divider returns 26/31 of VOUT to the amplifier. A Miller capacitor (cap_cmim) from VOUT to the pass gate makes the gate the dominant node, so the loop is stable with or without the 100 pF. The amplifier's tail current follows the load through a replica of the pass device. The analog macro `bantel` is hand-written SPICE; the error amplifier and power stage (`ldo_core`) are drawn. The test-mode controller `bantel_ctrl` is SystemVerilog in the kit's standard cells on VCORE.
+
+```
+           EN (VIN level)                         AMP_OFF CLAMP DIV_OPEN REF_OBS (core level)
+             |                                                 ^  from bantel_ctrl
+             v                                                 |
+        +----------+  bias_ok, vcore_ok        +---------------+---------------+
+        | en_logic |<--------------------------| level shifters (x5)           |
+        +----------+                           +-------------------------------+
+             |
+  +------------+ kick +---------+  vref   +------------ ldo_core (drawn) ------------+
+  | bg_startup |------| bandgap |----+--->| error amplifier -> gate -> pass PMOS      |--> VOUT (VCORE)
+  +------------+      +---------+    |    | Miller capacitor, rsil divider, clamp      |
+  +------------+ ibias, bias_ok      |    +--------------------------------------------+
+  |  bias_ref  |-------------------->+
+  +------------+                     +-- tgate (EN and REF_OBS) --> ATEST     vcore_det --> vcore_ok
+
+  tclk tsel tdi por_n --> bantel_ctrl (VCORE) --> AMP_OFF CLAMP DIV_OPEN REF_OBS, tdo
+```
+
+## Pins
+
+### Analog macro `bantel`
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vin | supply | 1.6 to 3.6 V | input supply |
+| vss | ground | 0 V | ground and substrate |
+| vout | output | 1.2 V | VCORE, 10 uA to 5 mA, 0 to 100 pF; forced by the tester in bypass |
+| en | input | VIN CMOS | enables the regulator |
+| amp_off | input | VCORE CMOS | turns the error amplifier off |
+| clamp | input | VCORE CMOS | pulls the pass gate to VIN |
+| div_open | input | VCORE CMOS | opens the feedback divider at its ground end |
+| ref_obs | input | VCORE CMOS | connects the reference to ATEST |
+| vcore_ok | output | VCORE CMOS | high while EN is high and VOUT is above the detector's trip |
+| atest | inout | 0 to VIN | analog test pin |
+
+The four test inputs read as low whenever EN is low or VCORE is below about 0.5 V, so a collapsed VCORE can never hold the pass device off.
+
+### Controller `bantel_ctrl`
+
+| Pin | Direction | Function |
+|---|---|---|
+| tclk | input | tester clock, at most 10 MHz |
+| tsel | input | frame select, high during a frame |
+| tdi | input | serial data, sampled on rising tclk, MSB first |
+| tdo | output | high while the port is unlocked or a sequence is running |
+| por_n | input | core reset, active low; clears a frame in progress and the unlock only |
+| vcore_ok | input | from the macro; low resets the controller to normal mode |
+| amp_off, clamp, div_open, ref_obs | output | to the macro's test inputs |
+
+The controller is supplied from VCORE.
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| VIN | 1.6 | 3.6 | V |
+| junction temperature | -40 | 105 | C |
+| load current | 0.01 | 5 | mA |
+| capacitance on VOUT | 0 | 100 | pF |
+| EN high | 0.7 VIN | VIN | V |
+| tclk frequency | | 10 | MHz |
+| VCORE forced in bypass | 0.9 | 1.32 | V |
+
+@@CHARACTERISTICS@@
+
+## Test mode
+
+### Protocol
+
+The tester shifts a frame into the controller MSB first on rising tclk while tsel is high, with tdi changed on the falling edge. A frame ends at the first rising tclk with tsel low, so tsel must be low for at least one tclk between frames. The controller takes two frames in a row:
+
+| Frame | Length | Content |
+|---|---|---|
+| key | 16 bits | 0xB47E unlocks the port; tdo goes high |
+| mode | 4 bits | 0000 normal, 0101 bypass, 0111 bypass with reference observe |
+
+A wrong key, a frame of the wrong length, a select dropped in the middle of a frame, a mode frame without the key before it, or an unknown code changes no output and leaves the port locked. Each mode frame needs its own key. Reference observe is only entered through bypass, so the tester's load on ATEST never disturbs a regulating output.
+
+### Sequences
+
+Each change of the test lines comes at least 12 tclk cycles (1.2 us at 10 MHz) after the one before. The first change comes on the rising tclk after the mode frame's end.
+
+| Change | Order of the lines | Length at 10 MHz |
+|---|---|---|
+| normal to bypass | AMP_OFF, CLAMP, DIV_OPEN | 2.5 us |
+| bypass to reference observe | REF_OBS | 0.1 us |
+| reference observe or bypass to normal | (REF_OBS off), DIV_OPEN off, AMP_OFF off, CLAMP off | 3.7 us |
+
+tdo stays high until the last change, so the tester can poll it. The tester keeps tclk running until tdo is low; afterwards tclk may stop, and the lines hold.
+
+### Tester's steps
+
+1. With the regulator running, connect the tester's source to VCORE at 1.2 V and move it to 1.30 V. This is above the highest regulated output, so the loop turns the pass device off and never fights the tester.
+2. Send the key and the bypass (or observe) code, and wait for tdo low.
+3. Force VCORE anywhere from 0.9 to 1.32 V. The regulator sinks at most 1 uA from it at 105 C; the pass device's leakage flows the other way (table above).
+4. Return VCORE to 1.30 V, send the key and the normal code, and wait for tdo low.
+5. Release VCORE. The output settles back to 1.2 V.
+
+A core reset (por_n) during bypass leaves bypass standing. If the tester lets VCORE go in bypass, VCORE falls, vcore_ok resets the controller and the regulator restarts by itself.
+
+## Layout
+
+The drawn core `ldo_core` is 314 by 165 um (51 720 um2). It is clean in the kit's DRC deck and matches its schematic in LVS; its floorplan, matching and the project's own LU.b and wide-line measurements are in the layout description.
+
+![ldo_core layout](ldo_core_layout.png)
+
+@@CONTROLLER_LAYOUT@@
+
+## Real-number model
+
+`model/bantel.sv` is a SystemVerilog real-number model of the macro for chip simulations, with the ports of the macro plus the load (`iload`, `cload`) and the tester (`tester_on`, `tester_v`). It models regulation against VIN and load, dropout, start-up after EN, the four test lines and their gating, bypass with VCORE forced, vcore_ok and ATEST. Its parameters (the reference at both supply ends, the divider's ratio and resistance, the amplifier's offset and gain, the pass device's gate drive and on-resistance at three loads and at the amplifier's lowest gate, the detector's trips and the level shifters' lowest VCORE) come from block benches that the model bench runs at each corner and temperature; the defaults are those of tt and 27 C.
+
+@@MODEL@@
+
+## Curves
+
+All curves are from ngspice at tt, 3.3 V, 27 C, with `ldo_core` from its extracted layout and the other blocks from their schematics, made by `make plots` (`tools/plots.py`) from the benches' own outputs.
+
+| | |
+|---|---|
+| ![VOUT against load](plots/vout_load.png) | ![VOUT against VIN](plots/vout_vin.png) |
+| ![load step and release](plots/load_step.png) | ![start-up after EN](plots/startup.png) |
+| ![loop gain at 10 uA](plots/loop_gain_10ua.png) | ![loop gain at 5 mA](plots/loop_gain_5ma.png) |
+| ![PSRR against frequency](plots/psrr.png) | |
+
+The PSRR curve is an ac analysis of the core with the reference's fitted output network (`ac_loop` bench); the psrr bench's transient tones on the whole regulator are the dots.
+
+@@NOT_MET@@
