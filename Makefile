@@ -14,7 +14,7 @@ all: build
 
 CORE_NETLISTS := spice/ldo_core.spice spice/error_amp.spice spice/power_stage.spice
 
-build: build/stress/bantel.inc layout build/extracted/ldo_core_merged.spice build/ctrl/bantel_ctrl.spice
+build: build/stress/bantel.inc layout build/extracted/ldo_core_merged.spice
 
 layout: build/gds/ldo_core.gds
 
@@ -41,7 +41,8 @@ build/stress/bantel.inc: tools/stress_probes.py $(NETLISTS)
 	$(PYTHON) tools/stress_probes.py --top bantel --instance xdut --nets "$(TOP_NETS)" \
 		--output $@ $(NETLISTS)
 
-# the test-mode controller in the kit's standard cells, for the bypass benches
+# the test-mode controller in the kit's standard cells at transistor level, for bypass runs
+# with the real logic (not yet in the sign-off benches, see signoff/pending)
 build/ctrl/bantel_ctrl.spice: rtl/bantel_ctrl.sv tools/ctrl_synth.tcl tools/ctrl_spice.py
 	mkdir -p $(dir $@)
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/ctrl/synth.log -c tools/ctrl_synth.tcl

@@ -112,7 +112,6 @@ class LargestError(unittest.TestCase):
             bench.largest_error({}, {})
 
 
-@unittest.skipIf(shutil.which("iverilog") is None, "iverilog is not installed")
 class ModelEquation(unittest.TestCase):
     """The model at the bench's points with parameters whose output is known."""
 

@@ -26,17 +26,13 @@ A current-mode bandgap on an npn13G2 pair sets a reference of about 1.0 V. A sin
 
 ## Results
 
-Figures from `signoff run signoff/bantel.toml` in `.ci/run` on a clean clone, 2026-12-25 (the run of 2076 s in the CI time record). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF OPEN, and `signoff run signoff/ldo_core.toml` in the same CI run ended SIGNOFF PASS: the drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.96 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
+Figures from `signoff run signoff/bantel.toml` of 2026-12-25 on commit 9dbbd1b (8-core machine, 41 minutes). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics, and the model's rows compare the real-number model with the same whole circuit. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF OPEN with the three planted faults of this configuration caught, and `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the last clean-clone CI run: the drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.96 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
 
-Rows that the run could not measure, or that are unmet, are listed in `signoff/pending` with their best figures:
+The bypass and VCORE-release benches still play the four test lines as fixed waveforms in the controller's order, 2 us apart. Runs with the controller's standard-cell netlist at transistor level took over 18 minutes each and did not finish, so that item is on the pending list; the controller's sequences are checked on the real-number model by its own bench.
 
-- The two 3-sigma accuracy rows have no figure, because 8 of their 270 sample runs, all at 105 C, find no operating point at the start of the dc path. The 262 runs that finished give a lowest mean - 3 sigma of 1.1778 V and a highest mean + 3 sigma of 1.2245 V.
-- The undershoot and release-peak rows have no figure, because the load-step run at slow, -40 C, 3.6 V, 100 pF stops on a timestep failure in the bandgap's npn13G2 during start-up. Every other run met, with at most 99.61 mV and 1.3099 V.
-- The model and controller rows are not built yet.
+Rows that the run could not measure, or that are unmet, are listed in `signoff/pending` with their best figures. The two 3-sigma accuracy rows have no figure, because 8 of their 270 sample runs, all at 105 C, find no operating point at the start of the dc path; the 262 runs that finished give a lowest mean - 3 sigma of 1.1778 V and a highest mean + 3 sigma of 1.2245 V. The stretch rows gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.53 mV against 3 mV.
 
-The stretch rows gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.53 mV against 3 mV.
-
-The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after a stuck controller's release, the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`) the settled gate while the tester holds VCORE (`bypass_gate_settled`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings (on the schematic, and the load step also on the extracted core), the 1 us VIN step, the bandgap's sample record and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`.
+The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after the tester releases VCORE in bypass, the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`), the settled gate while the tester holds VCORE (`bypass_gate_settled`), the model's own output (`model_vout`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record, the model's records and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`, and the macro is described for integration in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,20 +42,20 @@ The rows down to the error amplifier's offset sigma are the specification's lock
 | highest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | regulator loop phase margin, 10 uA to 5 mA, 0 to 100 pF | at least 45 | 56.747 | deg | slow cload=100p iload=5m temp=-40 vdd=3.6 | 56.747 | 131.97 | met |
 | bandgap loop phase margin | at least 45 | 59.72 | deg | slow temp=-40 vdd=1.6 | 59.72 | 76 | met |
-| undershoot, 0.1 to 5 mA in 1 us on 100 pF | at most 150 |  | mV |  |  |  | not measured |
+| undershoot, 0.1 to 5 mA in 1 us on 100 pF | at most 150 | 98.802 | mV | slow temp=105 vdd=1.6 | 51.457 | 98.802 | met |
 | enable to within 2 % of the final output | at most 50 | 28.123 | us | slow cload=0 iload=10u temp=105 vdd=1.6 | 8.2243 | 28.123 | met |
 | output after a VIN ramp with EN tied high; bandgap and bias start-up | at least 1.152, at most 1.248 | 1.1923 | V | fast temp=105 tramp=10u vdd=1.6 | 1.1923 | 1.2074 | met |
 | highest voltage across any npn13G2 or lv MOS junction, ramp and steady state | at most 1.5 | 1.235 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1923 | 1.235 | met |
 | PSRR at 1 kHz, 1 mA | at least 40 | 48.236 | dB | slow cload=0 temp=105 vdd=1.6 | 48.236 | 55.14 | met |
 | quiescent current, divider included, no load | at most 120 | 89.674 | uA | tt | 89.674 | 89.674 | met |
 | current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.058587 | uA | fast temp=105 vdd=1.6 | 0.04591 | 0.058587 | met |
-| largest difference in VOUT between the real-number model and the transistors | at most 5 |  | mV |  |  |  | not measured |
-| failed checks of the controller's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| checks that the controller's bench made | at least 1 |  |  |  |  |  | not measured |
-| unknown controller outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| largest difference in VOUT between the real-number model and the transistors | at most 5 | 0.439 | mV | slow temp=105 | 0.336 | 0.439 | met |
+| failed checks of the controller's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| checks that the controller's bench made | at least 1 | 82 |  | tt | 82 | 82 | met |
+| unknown controller outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.3342 | ns | tt | 0.3342 | 0.3342 | met |
+| worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.1099 | ns | tt | 0.1099 | 0.1099 | met |
+| routing and antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | PSRR at 100 kHz, 1 mA | at least 26 | 18.277 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.277 | 22.33 | missed (stretch) |
 | error amplifier offset, sigma | at most 3 | 1.5319 | mV | tt, sigma of 30 samples | 1.5319 | 1.5319 | met (stretch) |
 | highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2266 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.2266 | met |
@@ -71,10 +67,11 @@ The rows down to the error amplifier's offset sigma are the specification's lock
 | highest VCORE through bypass entry, exit and release against the tester's 10 ohm source | at most 1.32 | 1.2999 | V | tt temp=-40 vdd=1.6 | 1.2999 | 1.2999 | met |
 | highest voltage across any npn13G2 or lv MOS junction, through start, bypass entry, the forced sweep, exit and release | at most 1.5 | 1.3199 | V | tt temp=-40 vdd=1.6 | 1.3199 | 1.3199 | met |
 | time for VOUT to return within 1.2 V +-4 % after the tester releases VCORE with the test lines held as a stuck controller holds them | at most 50 | 12.399 | us | slow temp=105 vdd=1.6 | 9.4958 | 12.399 | met |
-| highest output after a 5 mA to 10 uA load release with a 1 us edge | at most 1.32 |  | V |  |  |  | not measured |
+| highest output after a 5 mA to 10 uA load release with a 1 us edge | at most 1.32 | 1.3098 | V | slow cload=0 temp=105 vdd=1.6 | 1.2387 | 1.3098 | met |
 | highest output while VIN steps from 1.6 to 3.6 V and back, each edge 2 V in 5.6 us, on 100 pF | at most 1.32 | 1.2812 | V | slow iload=10u temp=105 | 1.2352 | 1.2812 | met |
 | lowest output after the tester releases VCORE at the end of a bypass exit, into 10 uA and 100 pF | at least 1.05 | 1.1829 | V | fast temp=105 vdd=1.6 | 1.1829 | 1.2034 | met |
 | peak-to-peak pass gate while the tester holds VCORE at 1.30 V with the amplifier on, before bypass entry and after exit | at most 5 | 0.047302 | mV | slow temp=105 vdd=1.6 | 0.0039018 | 0.047302 | met |
+| the real-number model's own VOUT at VIN 1.6 and 3.6 V and loads of 10 uA, 1 mA and 5 mA, with its parameters from the block benches | at least 1.152, at most 1.248 | 1.1915 | V | fast temp=105 | 1.1915 | 1.2083 | met |
 | ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.5614 | mV | slow temp=-40 vdd=1.6 | -2.5614 | -1.8009 | met |
 
 ## Using it
@@ -87,6 +84,10 @@ The sign-off tool `signoff` must be on the path, with ngspice 45, KLayout, Magic
 | `make layout` | draws the core, `build/gds/ldo_core.gds`, with KLayout on the kit's PCells |
 | `make rules` | measures LU.b and the spacing beside wide lines on the drawn core with `tools/kit_rules.py` |
 | `make test` | the unit tests, `make rules`, then `signoff run signoff/ldo_core.toml` (the drawn core alone) and `signoff run signoff/bantel.toml` over every corner, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make records` | the model bench at tt, 27 C, then the real-number model over the whole grid of VIN and load and over EN toggles, written to `doc/runs/model-records.md` |
+| `make plots` | the datasheet's curves in `doc/plots`, from bench runs at tt (`tools/plots.py`, matplotlib in `build/venv`) |
+
+`.ci/run` also needs Icarus Verilog, Yosys and OpenROAD with the flow scripts in `$FLOW_HOME`, for the controller's benches and its flow.
 
 ## Blocks
 
@@ -103,5 +104,7 @@ The sign-off tool `signoff` must be on the path, with ngspice 45, KLayout, Magic
 | tgate | `spice/tgate.spice` | ATEST switch |
 | ldo_core | `spice/ldo_core.spice`, `layout/ldo_core.py` | error amplifier and power stage; drawn, and simulated from its extraction in every whole-circuit bench (doc/layout.md) |
 | bantel | `spice/bantel.spice` | the whole macro |
+| bantel_ctrl | `rtl/bantel_ctrl.sv` | test-mode controller on VCORE: serial unlock, mode frame, break-before-make sequencing |
+| bantel (model) | `model/bantel.sv` | real-number model of the macro for chip simulations |
 
-The benches are plain ngspice decks in `benches/`. `tools/merge_fingers.py` writes Magic's extraction of the core with each set of parallel fingers as one transistor, which is the core netlist of the whole-circuit benches. `tools/stress_probes.py` writes the junction-stress probes of every lv MOS and npn13G2 below the top cell into `build/stress/bantel.inc`, which the start-up, power-up and bypass benches include. Design notes are in `doc/notes`, one-off records in `doc/runs`, and the review of the plan in `doc/design_review.rst`.
+The benches are plain ngspice decks in `benches/`. The model bench (`benches/model.py`) runs the reference, the core with its loop broken at fb and the VCORE detector as block benches at each corner and temperature, gives their figures to the model as parameters, runs the model in Icarus and the whole regulator on transistors at VIN 1.6 and 3.6 V and 10 uA, 1 mA and 5 mA, and prints the largest difference. The controller's self-checking bench (`benches/ctrl_bench.sv`) drives the model, its reset test (`benches/ctrl_reset.sv`) runs in Icarus, and `flow/run.sh` takes it through the kit's stock OpenROAD flow and times it at the slow and fast standard-cell corners with a 5 % derate. `make build/ctrl/bantel_ctrl.spice` writes the controller in the kit's standard cells at transistor level, for bypass runs with the real logic, which are not yet in the sign-off (see `signoff/pending`). `tools/merge_fingers.py` writes Magic's extraction of the core with each set of parallel fingers as one transistor, which is the core netlist of the whole-circuit benches. `tools/stress_probes.py` writes the junction-stress probes of every lv MOS and npn13G2 below the top cell into `build/stress/bantel.inc`, which the start-up, power-up and bypass benches include. Design notes are in `doc/notes`, one-off records in `doc/runs`, and the review of the plan in `doc/design_review.rst`.

@@ -69,7 +69,45 @@ The controller is supplied from VCORE.
 | tclk frequency | | 10 | MHz |
 | VCORE forced in bypass | 0.9 | 1.32 | V |
 
-@@CHARACTERISTICS@@
+## Electrical characteristics
+
+Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of 2026-12-25 on commit 9dbbd1b (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| output voltage | after EN, 10 uA and 5 mA, 0 and 100 pF | 1.1911 | 1.2001 | 1.2084 | V | run A, `startup` |
+| output voltage, mismatch | 10 uA to 5 mA, line 1.6 to 3.6 V, mean -+ 3 sigma of 30 samples a corner and temperature | 1.1778 | | 1.2245 | V | run A, `dc`; 8 of 270 runs at 105 C lost, see below |
+| line and load regulation | 1.6 to 3.6 V and 10 uA to 5 mA, tt, 27 C, no mismatch | | 3.8 | | mV | run D, `dc`: the nine grid points span 1.1974 to 1.2012 V |
+| error amplifier offset | sigma of 30 samples, tt | | 1.53 | | mV | run A, `dc` |
+| phase margin | 10 uA to 5 mA, 0 and 100 pF | 56.7 | | | deg | run A, `ac_loop` (worst at slow, -40 C, 3.6 V, 5 mA, 100 pF) |
+| bandgap loop phase margin | | 59.7 | | | deg | run A, `bg_loop` |
+| undershoot | 0.1 to 5 mA in 1 us, 100 pF | | 61.0 | 98.8 | mV | run A, `load_step` |
+| peak after load release | 5 mA to 10 uA in 1 us, 0 and 100 pF | | 1.257 | 1.310 | V | run A, `load_step` |
+| peak during a VIN step | 1.6 to 3.6 V and back, 2 V in 5.6 us, 10 uA and 1 mA, 100 pF | | 1.254 | 1.281 | V | run A, `line_step` |
+| PSRR at 1 kHz | 1 mA, 0 and 100 pF | 48.2 | 51.9 | | dB | run A, `psrr` |
+| PSRR at 100 kHz | 1 mA, 0 and 100 pF | 18.3 | 19.7 | | dB | run A, `psrr` |
+| quiescent current | no load, divider included, tt, 3.3 V | | 89.7 | | uA | run A, `quiescent` |
+| quiescent current | no load, slow 1.6 V -40 C; fast 3.6 V 105 C | 87.5 | | 94.5 | uA | run B, `quiescent` |
+| shutdown current | EN low, no load | 0.024 | 0.153 | 0.249 | uA | run B, `quiescent` (slow 1.6 V -40 C; tt; fast 3.6 V 105 C) |
+| start-up time | EN to within 2 % of final, 10 uA and 5 mA, 0 and 100 pF | 8.2 | 16.6 | 28.1 | us | run A, `startup` |
+| output peak at start-up | EN or VIN ramp (10 us and 1 ms), with the bandgap offset at -+3 sigma | | | 1.235 | V | run A, `startup`, `powerup` |
+| current sunk from a forced VCORE | bypass, 0.9 to 1.32 V, 105 C | 0.046 | | 0.059 | uA | run A, `bypass`, test lines as waveforms |
+| pass device leakage into a forced VCORE | bypass, 0.9 to 1.32 V, every corner and temperature (net of the sunk current; negative where VCORE sinks more) | -0.054 | | 0.007 | uA | run A, `bypass`, test lines as waveforms |
+| ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST | -2.56 | -2.16 | -1.80 | mV | run A, `atest` |
+| VCORE detector trip | rising; falling | 0.67; 0.56 | | | V | run C, model bench block benches, tt, 27 C |
+
+Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 2026-12-25 (extracted core). Run C is the model bench at tt, 27 C of `make records` on 2026-12-25 (block benches). Run D is the bench runs of `make plots` at tt, 27 C, without mismatch, on 2026-12-25 (extracted core).
+
+### Controller
+
+| Parameter | Value | Source |
+|---|---|---|
+| cells | 196 standard cells, 36 of them flip-flops | `flow/run.sh` in run A |
+| block | 124.4 by 124.4 um, core utilisation 44 % | the same |
+| worst setup or hold slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), 5 % derate, 10 MHz | 0.334 ns and 0.110 ns (hold on tdo); setup on tclk paths 48.3 ns at slow | the same |
+| routing and antenna violations | 0 | the same |
+| self-checking bench around the model | 82 checks, 0 failures | run A, `ctrl_bench` |
+| unknown outputs after reset | 0 | run A, `ctrl_reset` |
 
 ## Test mode
 
@@ -91,8 +129,9 @@ Each change of the test lines comes at least 12 tclk cycles (1.2 us at 10 MHz) a
 | Change | Order of the lines | Length at 10 MHz |
 |---|---|---|
 | normal to bypass | AMP_OFF, CLAMP, DIV_OPEN | 2.5 us |
-| bypass to reference observe | REF_OBS | 0.1 us |
-| reference observe or bypass to normal | (REF_OBS off), DIV_OPEN off, AMP_OFF off, CLAMP off | 3.7 us |
+| normal to reference observe | AMP_OFF, CLAMP, DIV_OPEN, REF_OBS | 3.7 us |
+| bypass to normal | DIV_OPEN off, AMP_OFF off, CLAMP off | 2.5 us |
+| reference observe to normal | REF_OBS off, DIV_OPEN off, AMP_OFF off, CLAMP off | 3.7 us |
 
 tdo stays high until the last change, so the tester can poll it. The tester keeps tclk running until tdo is low; afterwards tclk may stop, and the lines hold.
 
@@ -112,13 +151,13 @@ The drawn core `ldo_core` is 314 by 165 um (51 720 um2). It is clean in the kit'
 
 ![ldo_core layout](ldo_core_layout.png)
 
-@@CONTROLLER_LAYOUT@@
+The controller is placed and routed by the kit's stock OpenROAD flow (`flow/run.sh`) as a block of 124.4 by 124.4 um; its GDS is built in every sign-off run and not committed.
 
 ## Real-number model
 
 `model/bantel.sv` is a SystemVerilog real-number model of the macro for chip simulations, with the ports of the macro plus the load (`iload`, `cload`) and the tester (`tester_on`, `tester_v`). It models regulation against VIN and load, dropout, start-up after EN, the four test lines and their gating, bypass with VCORE forced, vcore_ok and ATEST. Its parameters (the reference at both supply ends, the divider's ratio and resistance, the amplifier's offset and gain, the pass device's gate drive and on-resistance at three loads and at the amplifier's lowest gate, the detector's trips and the level shifters' lowest VCORE) come from block benches that the model bench runs at each corner and temperature; the defaults are those of tt and 27 C.
 
-@@MODEL@@
+The model bench compares the model with the transistors at VIN 1.6 and 3.6 V and loads of 10 uA, 1 mA and 5 mA, at every corner and at -40 and 105 C. In run A the largest difference was 0.44 mV (slow, 105 C) against the specification's 5 mV, and the model's own output spanned 1.1915 to 1.2083 V. Records of the model over the whole grid of VIN and load and over EN toggles are in the model records (`make records`), all inside 1.152 to 1.248 V and settled within 14 us. The model's start-up is a first-order rise of the reference and the loop, without the transistors' start-up detail, and its loop time constant and internal capacitance are set values, not block figures.
 
 ## Curves
 
@@ -133,4 +172,13 @@ All curves are from ngspice at tt, 3.3 V, 27 C, with `ldo_core` from its extract
 
 The PSRR curve is an ac analysis of the core with the reference's fitted output network (`ac_loop` bench); the psrr bench's transient tones on the whole regulator are the dots.
 
-@@NOT_MET@@
+## Not met
+
+| Item | Limit | Best figure | Why |
+|---|---|---|---|
+| output within 1.2 V -+4 % at 3 sigma under mismatch (low and high rows) | 1.152 to 1.248 V | 1.1778 and 1.2245 V from 262 of 270 sample runs | 8 runs at 105 C find no operating point in ngspice, so the rows have no figure; see the design note on the dc sweep |
+| PSRR at 100 kHz (stretch) | 26 dB | 18.3 dB (slow, -40 C, 1.6 V, 100 pF) | the single-stage loop's gain at 100 kHz |
+| bypass benches with the controller's netlist at transistor level | | | runs did not finish in 30 minutes; the benches play the controller's order as waveforms (design note on the controller at transistor level) |
+| CI time | 25 minutes on 8 cores | see the CI time record | the simulations take about 4 hours of CPU |
+
+These items are on the project's pending list (`signoff/pending`).
