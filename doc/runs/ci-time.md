@@ -1,5 +1,32 @@
 # CI time
 
+## Model, controller and datasheet
+
+`.ci/run` on a clean clone of commit c3f80f0, with an empty HOME, on the 8-core machine, 2026-12-25: green in 2303 s (38.4 min), with `signoff run signoff/ldo_core.toml` SIGNOFF PASS and `signoff run signoff/bantel.toml` SIGNOFF OPEN (spec 2055 s, the three planted faults 113 s). Two single-thread simulations outside the project ran beside it for the whole run. The whole `signoff run signoff/bantel.toml` of commit 9dbbd1b on the same machine took 41 minutes (241 minutes of CPU), also beside other work.
+
+Time of each bench in the clean-clone run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run:
+
+| Bench | Runs | Time (s) | Longest run (s) |
+|---|---|---|---|
+| dc | 300 | 3190 | 425 |
+| startup | 73 | 2458 | 62 |
+| ac_loop | 120 | 2440 | 85 |
+| powerup | 48 | 2264 | 68 |
+| bypass | 14 | 1173 | 104 |
+| psrr | 24 | 959 | 50 |
+| atest | 12 | 898 | 90 |
+| bypass_release | 12 | 886 | 86 |
+| load_step | 36 | 778 | 37 |
+| line_step | 12 | 693 | 68 |
+| model | 6 | 263 | 48 |
+| ctrl_flow | 1 | 115 | 115 |
+| quiescent | 1 | 45 | 45 |
+| bg_loop | 12 | 31 | 4 |
+| ctrl_bench, ctrl_reset | 2 | under 1 | |
+| all | 673 | 16193 | |
+
+The load step now starts from the regulating point and takes 778 s against 1357 s. The model bench, the controller's benches and flow and the two new faults add about 500 s. The run still misses 25 minutes on 8 cores and 120 minutes on 2 cores, so `ci_time` stays on the pending list.
+
 ## Extracted core
 
 `.ci/run` on a clean clone, with an empty HOME, on the 8-core machine, 2026-12-25, with the drawn core simulated from its extraction (fingers merged) and the other blocks from their schematics, nothing else running on the machine:
