@@ -6,7 +6,7 @@ The bypass and VCORE-release benches were changed to drive the macro from the co
 
 ## What was seen
 
-With the benches' own options (gear, reltol 1e-4, chgtol 1e-16, abstol 1e-14, vntol 1e-7), `signoff sim` of the release bench at tt, -40 C, 1.6 V stopped at the sign-off's 30-minute limit, and the bypass bench at tt, 105 C, 3.6 V had used more than 18 minutes of CPU without finishing (2026-12-25, extracted core). The controller alone, over 3 us of clocking, ran for more than 9 minutes. With the test lines as waveforms, the same runs take 70 to 100 s. The cause was not found.
+With the benches' own options (gear, reltol 1e-4, chgtol 1e-16, abstol 1e-14, vntol 1e-7), `signoff sim` of the release bench at tt, -40 C, 1.6 V stopped at the sign-off's 30-minute limit, and the bypass bench at tt, 105 C, 3.6 V had used more than 18 minutes of CPU without finishing (2026-12-25, extracted core). The controller alone, over 3 us of clocking, ran for more than 9 minutes. Run by hand without the time limit, the release bench at tt, -40 C, 1.6 V finished after 1962 s with VOUT back in the window 11.46 us after the tester let go (the row allows 50 us); 1739 s of it was the evaluation of the devices, where the standard cells' transistors add several times the macro's own count. With the test lines as waveforms, the same runs take 70 to 100 s, so the 26 runs of the two benches would add about 14 hours of CPU.
 
 ## Where it stands
 
