@@ -2,7 +2,7 @@
 
 ## Model, controller and datasheet
 
-`.ci/run` on a clean clone of commit c3f80f0, with an empty HOME, on the 8-core machine, 2026-12-25: green in 2303 s (38.4 min), with `signoff run signoff/ldo_core.toml` SIGNOFF PASS and `signoff run signoff/bantel.toml` SIGNOFF OPEN (spec 2055 s, the three planted faults 113 s). Two single-thread simulations outside the project ran beside it for the whole run. The whole `signoff run signoff/bantel.toml` of commit 9dbbd1b on the same machine took 41 minutes (241 minutes of CPU), also beside other work.
+`.ci/run` on a clean clone of commit c3f80f0, with an empty HOME, on the 8-core machine, 2026-12-25: green in 2303 s (38.4 min), with `signoff run signoff/ldo_core.toml` SIGNOFF PASS and `signoff run signoff/bantel.toml` SIGNOFF OPEN (spec 2055 s, the three planted faults 113 s). Two single-thread simulations outside the project ran beside it for the whole run. A second clean-clone run, of commit 3bd8a9a (changed documents and pending text only), was green in 2329 s (38.8 min; spec 2076 s, faults 124 s), again with two outside simulations beside it. The whole `signoff run signoff/bantel.toml` of commit 9dbbd1b on the same machine took 41 minutes (241 minutes of CPU), also beside other work.
 
 Time of each bench in the clean-clone run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run:
 
