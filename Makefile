@@ -8,7 +8,7 @@ CONFIG := signoff/bantel.toml
 NETLISTS := $(wildcard spice/*.spice)
 TOP_NETS := vin 0 vout en amp_off clamp div_open ref_obs vcore_ok atest
 
-.PHONY: all build layout rules sim test units signoff pending records clean
+.PHONY: all build layout rules sim test units signoff pending records hints clean
 
 all: build
 
@@ -29,9 +29,12 @@ build/extracted/ldo_core.spice: build/gds/ldo_core.gds $(CORE_NETLISTS) signoff/
 build/extracted/ldo_core_merged.spice: build/extracted/ldo_core.spice tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py $< $@
 
-# latch-up ties and wide-line spacing on the drawn core, measured by the project's own script
+# latch-up ties, wide-line spacing and the vin and vout paths on the drawn core, measured by the
+# project's own script; the paths carry the full load and the divider's 50 uA
+PASS_CURRENT_MA := 5.05
 rules: build/gds/ldo_core.gds
-	$(LAYOUT_PYTHON) tools/kit_rules.py build/gds/ldo_core.gds ldo_core
+	$(LAYOUT_PYTHON) tools/kit_rules.py build/gds/ldo_core.gds ldo_core \
+		--path vin --path vout --current $(PASS_CURRENT_MA)
 
 # the committed picture of the layout
 doc/ldo_core_layout.png: build/gds/ldo_core.gds layout/picture.py
@@ -49,17 +52,25 @@ build/ctrl/bantel_ctrl.spice: rtl/bantel_ctrl.sv tools/ctrl_synth.tcl tools/ctrl
 	$(PYTHON) tools/ctrl_spice.py build/ctrl/bantel_ctrl.json \
 		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
+# the benches' operating-point hints, regulating and in bypass, from settled runs at tt; committed
+hints: build/extracted/ldo_core_merged.spice build/stress/bantel.inc
+	$(PYTHON) tools/hints.py
+
 # the whole regulator at typical
 sim: build
 	signoff sim $(CONFIG) startup --corner tt
 
-# model records too long for CI, from the model bench's parameters at tt, 27 C
-MODEL_RUN := build/model/tt
+# model records too long for CI: the model bench at every corner and temperature, the records
+# from its parameters at tt, 27 C, and those parameters for the controller's bench
+MODEL_RUN := build/model
 records:
 	rm -rf $(MODEL_RUN)
-	signoff sim $(CONFIG) model --corner tt --at temp=27 --out $(MODEL_RUN)
-	$(PYTHON) tools/model_records.py $(MODEL_RUN)/spec/model/*/parameters.sv doc/runs/model-records.md \
-		--run "`signoff sim` of the model bench at tt, 27 C, extracted core, $$(date -u +%F)"
+	for corner in tt slow fast; do \
+		signoff sim $(CONFIG) model --corner $$corner --at temp=-40,27,105 --out $(MODEL_RUN)/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/model_records.py $(MODEL_RUN)/tt/spec/model/tt_temp_27.0/parameters.sv doc/runs/model-records.md \
+		--corners $(MODEL_RUN)/*/spec/model/*/parameters.sv --bench-parameters benches/ctrl_parameters.sv \
+		--run "signoff sim of the model bench at every corner, -40, 27 and 105 C, extracted core, $$(date -u +%F)"
 
 # datasheet curves at typical, run by hand and committed
 PLOT_AT := --corner tt --at vdd=3.3 --at temp=27 --at cload=100p

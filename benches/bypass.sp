@@ -4,14 +4,18 @@ Bantel bypass entry, forced VCORE sweep and exit
 .param iload=10u cload=100p
 
 * supply ramp with EN tied to it; the regulator has settled long before the tester connects
+* EN drops for 5 us while the tester holds 0.9 V, as a tester or a board may pulse it in bypass.
 vsup sup 0 pwl(0 0 20u {vdd})
 rsup sup vin 0.5
-ren sup en 1k
+ven_state en_state 0 pwl(0 1 124u 1 124.1u 0 129u 0 129.1u 1)
+ben en_drive 0 v = v(sup) * v(en_state)
+ren en_drive en 1k
 
 * tester on VCORE
 * the tester is switched onto VOUT at 80 us, already at the regulated 1.2 V, and moves
-* to 1.30 V before any test line changes. After the exit it is opened again at 360 us.
-vforce force 0 pwl(0 1.2 82u 1.2 90u 1.3 110u 1.3 120u 0.9 320u 1.32 330u 1.3)
+* to 1.30 V before any test line changes. It holds 0.9 V through the EN pulse, sweeps to
+* 1.32 V, and after the exit it is opened again at 360 us.
+vforce force 0 pwl(0 1.2 82u 1.2 90u 1.3 110u 1.3 120u 0.9 145u 0.9 320u 1.32 330u 1.3)
 vconnect connect 0 pwl(0 0 80u 0 80.01u 1 360u 1 360.01u 0)
 stester force vout connect 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
@@ -44,7 +48,7 @@ rtester atest 0 100meg
 ctester atest 0 100p
 cok vcore_ok 0 20f
 
-.save v(vout) v(vin) v(xdut.xcore.gate) i(vsink) i(vforce)
+.save v(vout) v(vin) v(en) v(vcore_ok) v(xdut.xcore.gate) i(vsink) i(vforce)
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .control
 * the steps shrink by themselves at every edge, so a 200 ns limit only sets the plateaus
@@ -55,11 +59,15 @@ if time[length(time) - 1] ge 399u
   let itester = abs(i(vforce)) * 1e3
 
   * forced sweep from 0.9 to 1.32 V
-  let sweep = (time ge 125u) and (time le 318u)
+  let sweep = (time ge 145u) and (time le 318u)
   let isink_max = vecmax(isink * sweep - 1e9 * (1 - sweep))
   let isource_max = vecmax(-isink * sweep - 1e9 * (1 - sweep))
   let vsg = v(vin) - v(xdut.xcore.gate)
   let vsg_max = vecmax(vsg * sweep - 1e9 * (1 - sweep))
+
+  * tester at 0.9 V after EN returns
+  let en_back = (time ge 129.2u) and (time le 145u)
+  let en_isource_max = vecmax(-isink * en_back - 1e9 * (1 - en_back))
 
   * mode changes
   let entry = (time ge 98u) and (time le 110u)
@@ -84,6 +92,7 @@ if time[length(time) - 1] ge 399u
   * a negative isink_ua is the pass device's leakage flowing out into the tester
   echo "isink_ua = $&isink_max"
   echo "isource_ua = $&isource_max"
+  echo "en_pulse_isource_ua = $&en_isource_max"
   echo "entry_ipeak_ma = $&entry_peak"
   echo "exit_ipeak_ma = $&exit_peak"
   echo "vout_peak_v = $&vout_peak"

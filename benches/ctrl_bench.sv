@@ -199,6 +199,18 @@ module ctrl_bench;
     check(vcore_ok === 1'b1, "vcore_ok stays high at 0.9 V");
     check(vout == 0.90, "the tester still holds VCORE at 0.9 V");
 
+    // EN pulse in bypass at 0.9 V
+    mark = count;
+    en = 1'b0;
+    #5000 en = 1'b1;
+    #20000;
+    check(count == mark, "an EN pulse in bypass moves no line");
+    check(vcore_ok === 1'b1, "vcore_ok stays high through an EN pulse at 0.9 V");
+    check(regulator.armed === 1'b1 && regulator.clamp_on === 1'b1 && regulator.amp_on === 1'b0,
+          "the macro stays in bypass after an EN pulse, pass device held off");
+    expect_lines(4'b1111, "after an EN pulse at VCORE 0.9 V");
+    check(vout == 0.90, "the tester still holds VCORE at 0.9 V after the EN pulse");
+
     // exit with the tester back at 1.30 V
     tester_v = 1.30;
     vin = 3.3;

@@ -9,7 +9,9 @@ Bantel static accuracy over line and load
 * DC value within the plateau.
 vsweep sweep 0 dc 0 pwl(0 0 100u 0 150u 1 250u 1 300u 2 400u 2 450u 3 550u 3 600u 4 700u 4 750u 5
 + 850u 5 900u 6 1000u 6 1050u 7 1150u 7 1200u 8 1300u 8 1350u 9 1450u 9 1500u 10 1600u 10 1650u 11)
-vsup_base sup_base 0 dc 3.3
+* supply, ramped from 0 V at 105 C only
+.param supply_start=3.3
+vsup_base sup_base 0 dc 3.3 pwl(0 {supply_start} 20u 3.3)
 bsup sup sup_base v = pwl(v(sweep), 0,0, 1,0, 2,0.3, 3,0.3, 4,0.3, 5,-0.9, 6,-0.9, 7,-0.9, 8,-1.7, 9,-1.7, 10,-1.7, 11,0)
 rsup sup vin 0.5
 ren vin en 1k
@@ -31,6 +33,12 @@ rtester atest 0 100meg
 .control
 * the hints are parsed again at the run's own temperature
 alterparam hint_temp = $temp
+
+* At 105 C Newton fails from the hints in some samples, so there the transient starts at 0 V
+* and the chip starts up within the first 100 us hold, before the path moves.
+if $temp gt 66
+  alterparam supply_start = 0
+end
 reset
 
 * Newton and the gmin and source steps only: a failed operating point voids the run at once
@@ -39,78 +47,43 @@ optran 1 1 1 0 10u 0
 let settled = 0
 let last = 0
 
-if $temp gt 66
-  * At 105 C the path is a DC sweep in quarter steps, because there the transient stops on
-  * an npn13G2 timestep failure at its first time point in about one sample of three.
-  let rows = 0
-  dc vsweep 0 11 0.25
-  let rows = length(v(vout))
-  if rows eq 45
-    * grid points sit at whole values of the sweep
-    let vout_min = 10
-    let vout_max = 0
-    let point = 2
-    while point le 10
-      let vout_min = min(vout_min, v(vout)[4 * point])
-      let vout_max = max(vout_max, v(vout)[4 * point])
-      let point = point + 1
-    end
+tran 1u 1.75m 0 50u
+if time[length(time) - 1] ge 1.7499m
+  let ends = vector(12)
+  let mids = vector(12)
+  echo "point vin vout" > dc_plateaus.txt
+  let point = 1
+  while point le 11
+    let tend = 100e-6 + 150e-6 * point
+    let tmid = tend - 50e-6
+    meas tran out_end find v(vout) at=$&tend
+    meas tran out_mid find v(vout) at=$&tmid
+    let ends[point] = out_end
+    let mids[point] = out_mid
 
-    * grid points for the datasheet
-    echo "point vin vout" > dc_plateaus.txt
-    let point = 1
-    while point le 11
-      let vin_point = v(vin)[4 * point]
-      let vout_point = v(vout)[4 * point]
-      echo "$&point $&vin_point $&vout_point" >> dc_plateaus.txt
-      let point = point + 1
-    end
-
-    * the path back at its first point, so no latch or start-up state changed on the way
-    let last = 44
-    let drift = abs(v(vout)[last] - v(vout)[4])
-    let ref_last = v(xdut.vref)[last]
-    let settled = (drift lt 1e-4) and (ref_last gt 0.9) and (ref_last lt 1.1)
+    * plateau for the datasheet
+    let plateau = (time ge tend - 60e-6) and (time le tend)
+    let vin_end = mean(v(vin) * plateau) / mean(plateau)
+    echo "$&point $&vin_end $&out_end" >> dc_plateaus.txt
+    let point = point + 1
   end
-else
-  tran 1u 1.75m 0 50u
-  if time[length(time) - 1] ge 1.7499m
-    let ends = vector(12)
-    let mids = vector(12)
-    echo "point vin vout" > dc_plateaus.txt
-    let point = 1
-    while point le 11
-      let tend = 100e-6 + 150e-6 * point
-      let tmid = tend - 50e-6
-      meas tran out_end find v(vout) at=$&tend
-      meas tran out_mid find v(vout) at=$&tmid
-      let ends[point] = out_end
-      let mids[point] = out_mid
 
-      * plateau for the datasheet
-      let plateau = (time ge tend - 60e-6) and (time le tend)
-      let vin_end = mean(v(vin) * plateau) / mean(plateau)
-      echo "$&point $&vin_end $&out_end" >> dc_plateaus.txt
-      let point = point + 1
-    end
-
-    * grid points are the plateaus of whole values 2 to 10
-    let vout_min = 10
-    let vout_max = 0
-    let point = 2
-    while point le 10
-      let vout_min = min(vout_min, ends[point])
-      let vout_max = max(vout_max, ends[point])
-      let point = point + 1
-    end
-
-    * every plateau still over its last 50 us, and the path back at its first point
-    let motion = vecmax(abs(ends - mids))
-    let drift = abs(ends[11] - ends[1])
-    let last = length(time) - 1
-    let ref_last = v(xdut.vref)[last]
-    let settled = (motion lt 1e-4) and (drift lt 1e-4) and (ref_last gt 0.9) and (ref_last lt 1.1)
+  * grid points are the plateaus of whole values 2 to 10
+  let vout_min = 10
+  let vout_max = 0
+  let point = 2
+  while point le 10
+    let vout_min = min(vout_min, ends[point])
+    let vout_max = max(vout_max, ends[point])
+    let point = point + 1
   end
+
+  * every plateau still over its last 50 us, and the path back at its first point
+  let motion = vecmax(abs(ends - mids))
+  let drift = abs(ends[11] - ends[1])
+  let last = length(time) - 1
+  let ref_last = v(xdut.vref)[last]
+  let settled = (motion lt 1e-4) and (drift lt 1e-4) and (ref_last gt 0.9) and (ref_last lt 1.1)
 end
 
 if settled

@@ -4,7 +4,10 @@ set -eu
 bench=$1
 folder=${SIGNOFF_DIR:-build/logic/$bench}
 mkdir -p "$folder"
-iverilog -g2012 -o "$folder/$bench.vvp" rtl/bantel_ctrl.sv model/bantel.sv "benches/$bench.sv"
+# the controller's bench runs the model with the block figures of tt, 27 C (make records)
+parameters=
+[ "$bench" = ctrl_bench ] && parameters=benches/ctrl_parameters.sv
+iverilog -g2012 -o "$folder/$bench.vvp" rtl/bantel_ctrl.sv model/bantel.sv "benches/$bench.sv" $parameters
 vvp -n "$folder/$bench.vvp" > "$folder/$bench.log"
 cat "$folder/$bench.log"
 

@@ -219,32 +219,48 @@ def core(folder, header, cells, supply, ref):
 # VCORE detector and level shifter
 
 DETECTOR = """vsup vin 0 {supply}
-ven en_source 0 {supply}
-ren en_source en 1k
 vcore vout 0 pwl(0 0 100u 1.3 200u 0)
-xdet vin 0 vout en ok vcore_det
+xdet vin 0 vout ok ok_h cascode vcore_det
+xw_ok_h ok_h 0 cparasitic c=10f
+xw_cascode cascode 0 cparasitic c=20f
 cok ok 0 20f
-xshift vin 0 vout en vout shifted level_shifter
+xshift vin 0 cascode vin vout shifted level_shifter
 bhalf ok_diff 0 v = v(ok) - 0.5 * v(vout)
 .control
-tran 20n 200u
+tran 20n 200u 0 100n
 meas tran rise_s when v(ok_diff)=0 rise=1 td=30u
 meas tran fall_s when v(ok_diff)=0 fall=1 td=100u
-meas tran shift_s when v(shifted)={half} rise=1
+meas tran release_s when v(shifted)={half} fall=1 td=100u
 let rise = rise_s * 1.3 / 100u
 let fall = (200u - fall_s) * 1.3 / 100u
-let shift = shift_s * 1.3 / 100u
+let release = (200u - release_s) * 1.3 / 100u
+let low_from = fall_s + 2u
+meas tran low_max max v(ok) from=$&low_from to=200u
 echo "vcore_ok_rise_v = $&rise"
 echo "vcore_ok_fall_v = $&fall"
-echo "shifter_min_vcore_v = $&shift"
+echo "shifter_release_v = $&release"
+echo "vcore_ok_low_max_v = $&low_max"
 .endc
 """
 
+# supplies at which the order of the detector's fall and the shifters' release is printed
+ORDER_SUPPLIES = (1.6, 3.6)
 
-def detector(folder, header, cells, supply):
-    figures = simulate(folder, "detector", "VCORE detector and level shifter", header, cells,
+
+def detector(folder, header, cells, supply, name="detector"):
+    figures = simulate(folder, name, "VCORE detector and level shifter", header, cells,
                        DETECTOR.format(supply=supply, half=supply / 2))
-    return {name: need(figures, name, "detector") for name in ("vcore_ok_rise_v", "vcore_ok_fall_v", "shifter_min_vcore_v")}
+    return {key: need(figures, key, name)
+            for key in ("vcore_ok_rise_v", "vcore_ok_fall_v", "shifter_release_v", "vcore_ok_low_max_v")}
+
+
+def detector_order(folder, header, cells):
+    """The detector's falling trip less the shifters' release, lowest over the supply range."""
+    margins = []
+    for supply in ORDER_SUPPLIES:
+        figures = detector(folder, header, cells, supply, f"detector_{supply:g}")
+        margins.append(figures["vcore_ok_fall_v"] - figures["shifter_release_v"])
+    return min(margins)
 
 
 # whole regulator on transistors
@@ -253,26 +269,10 @@ POINT_LINES = """
 * the dc bench's own test of settling, less its window on vref, so that a reference that is off
 * still gives the points at which it regulates
 let steady = 0
-if $temp gt 66
-  if rows eq 45
-    let steady = drift lt 1e-4
-  end
-else
-  if time[length(time) - 1] ge 1.7499m
-    let steady = (motion lt 1e-4) and (drift lt 1e-4)
-  end
+if time[length(time) - 1] ge 1.7499m
+  let steady = (motion lt 1e-4) and (drift lt 1e-4)
 end
 if steady
-  let point_values = vector(11)
-  let point = 1
-  while point le 10
-    if $temp gt 66
-      let point_values[point] = v(vout)[4 * point]
-    else
-      let point_values[point] = ends[point]
-    end
-    let point = point + 1
-  end
 {echoes}
 end
 """
@@ -281,7 +281,7 @@ end
 def transistors(folder, header, cells):
     body = deck_body("benches/dc.sp").replace("\n.control\n", "\n.include \"{}\"\n.control\n".format(
         pathlib.Path("spice/bantel.spice").resolve()), 1)
-    echoes = "\n".join(f"  let value = point_values[{index}]\n  echo \"point_{index} = $&value\"" for index, _, _ in POINTS)
+    echoes = "\n".join(f"  let value = ends[{index}]\n  echo \"point_{index} = $&value\"" for index, _, _ in POINTS)
     body = body.replace("\n.endc", POINT_LINES.format(echoes=echoes) + "\n.endc", 1)
     figures = simulate(folder, "regulator", "whole regulator at the model's points", header, cells, body)
     return {(supply, load): need(figures, f"point_{index}", "regulator (path not settled)") for index, supply, load in POINTS}
@@ -333,7 +333,8 @@ def gather(folder, header, cells):
             parameters["bias_ready_s"] = ref["bias_ready_s"]
             parameters["divider_ratio"] = block["divider_ratio"]
             parameters["divider_resistance_ohm"] = block["divider_resistance_ohm"]
-    parameters.update(detector(folder, header, cells, 3.3))
+    figures = detector(folder, header, cells, 3.3)
+    parameters.update({key: figures[key] for key in ("vcore_ok_rise_v", "vcore_ok_fall_v", "shifter_release_v")})
     return parameters
 
 
@@ -352,6 +353,7 @@ def main():
         model = run_model(folder, parameters)
         circuit = transistors(folder, header, cells)
         error_v = largest_error(model, circuit)
+        order_v = detector_order(folder, header, cells)
     except (BenchError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -363,6 +365,7 @@ def main():
         print(f"point vin {supply} V, load {load:g} A: model {model_v:.5f} V, transistors {circuit_v:.5f} V")
         print(f"vout_v = {model_v:.6f}")
     print(f"vout_error_mv = {error_v * 1e3:.4f}")
+    print(f"release_margin_v = {order_v:.4f}")
     return 0
 
 

@@ -13,6 +13,10 @@ Findings 20 to 29 come from runs of the first landed design, each at the named
 corner on the schematic. Findings 30 and 31 come from an independent review of the
 changed design (release assist, pass current floor, Miller resistor, output
 capacitor, cascoded bandgap and the loop-break ports), made with only the
+specification and the changed netlists as its input. Findings 32 to 37 come from a
+review of the model, the controller and the drawn core, run again on a clean clone
+with the sign-off's own decks. Findings from 38 on come from an independent review
+of the changed detector, level shifters and enable logic, made with only the
 specification and the changed netlists as its input.
 
 Findings on the plan
@@ -332,3 +336,70 @@ Findings on the changed design
        need it and every crossing meets 45 deg.
      - ``phase_margin``; the corner-crossing record
 
+Findings on the model, controller and drawn core
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The level shifters let go of the test lines at a higher VCORE than
+       the detector's falling trip (0.626 against 0.564 V at tt, 27 C). With
+       the tester opened in bypass at slow, -40 C, 3.6 V, vcore_ok never
+       went low in 10 of 25 mismatch samples, so a controller reset from
+       vcore_ok would have kept BYPASS. The model's defaults had the same
+       reversed order.
+     - high
+     - The shifters' cascode gate sits on the detector's cascode bias, so a
+       line lets go at the lv input's threshold, 0.13 V or more below the
+       falling trip at every corner and temperature. vcore_ok is pulled low
+       from the VIN side at any VCORE below the trip. The model's defaults
+       and ``ctrl_bench`` use the block figures of tt, 27 C.
+     - ``bypass_release_reset`` (30 samples at slow, -40 C, 3.6 V); the
+       model records' table of trips and releases; ``controller_bench``
+   * - 33
+     - EN low for 5 us in bypass, with the tester at 0.9 V through 10 ohm,
+       reset the controller and disarmed the macro, and when EN returned
+       the regulator drove about 30 mA into the tester.
+     - high
+     - The detector has no enable and reports VCORE alone, and the macro
+       disarms on vcore_ok alone, so bypass stands through an EN pulse and
+       the clamp holds the pass gate at VIN.
+     - ``bypass_en_pulse``; ``controller_bench``
+   * - 34
+     - The whole 5.05 mA entered the core through a 2 um Metal3 trunk,
+       2.5 mA/um against the kit's 2 mA/um.
+     - medium
+     - The vin trunk is 5 um of Metal3 with 50 cuts at each via level onto
+       the pass row's source band. The project's rule script measures the
+       narrowest width and the cut count along the vin and vout paths.
+     - ``make rules``; ``signoff run signoff/ldo_core.toml``
+   * - 35
+     - At 105 C 8 of the 270 runs of the accuracy path found no operating
+       point at the first point of the ``.dc`` path, so both 3-sigma rows
+       had no figure.
+     - high
+     - At 105 C the path starts from a supply ramp and is walked as the
+       transient that the colder runs use. Two samples run both ways agree
+       within 1 uV.
+     - ``vout_low_3sigma``, ``vout_high_3sigma``
+   * - 36
+     - A bypass run with the controller's standard cells at transistor level
+       takes about 2000 s, so the bypass benches still play the lines as
+       waveforms.
+     - medium
+     - Open: the gate-level netlist is to run in Icarus through d_cosim.
+     - ``controller_in_bypass`` on the pending list
+   * - 37
+     - The simulations of ``.ci/run`` take about 16,200 s of CPU, over
+       120 minutes on a 2-core machine.
+     - medium
+     - Open: operating points from complete hints and step limits set by
+       the waveforms.
+     - ``ci_time`` on the pending list

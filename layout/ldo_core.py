@@ -182,7 +182,9 @@ def contacted_line(xa, xb, ya, net, psd):
 # the two sides never meet on one layer.
 
 CHANNEL_LEFT = 140.0
-TRUNK = {"vin": (141.5, 2.0), "vss": (144.5, 2.0)}
+# vin carries the pass device's 5.05 mA, which needs 2.53 um of Metal3 at 2 mA/um, so its trunk is
+# 5 um wide and reaches left over the edge of the P column
+TRUNK = {"vin": (140.0, 5.0), "vss": (144.5, 2.0)}
 for index, name in enumerate(["gate", "mirror", "tail", "fb", "ref_soft", "irep", "ibias", "assist",
                               "assist_p", "floor_sense", "floor_pull", "ampen", "ampenb", "clamp_d",
                               "clamponb", "clampon", "divonb", "divon", "divider_ground"]):
@@ -347,6 +349,7 @@ def pass_row():
     # trunks that land on the row
     x, w = TRUNK["vin"]
     via("m2", x - w / 2, 2.0, x + w / 2, 4.5, "vin")
+    via("m3", x - w / 2, 2.0, x + w / 2, 4.5, "vin")
     reach["vin"] += [2.0]
     x, w = TRUNK["gate"]
     via("m2", x - w / 2, 10.23, x + w / 2, 10.63, "gate")

@@ -44,10 +44,10 @@ module bantel #(
   parameter real ron_full_high_ohm = 470.0,
   parameter real ron_floor_high_ohm = 20.0,
 
-  // VCORE detector trips and the level shifters' lowest working VCORE
-  parameter real vcore_ok_rise_v = 0.66,
-  parameter real vcore_ok_fall_v = 0.60,
-  parameter real shifter_min_vcore_v = 0.50,
+  // VCORE detector trips and the VCORE at which the level shifters let go of a held line
+  parameter real vcore_ok_rise_v = 0.65,
+  parameter real vcore_ok_fall_v = 0.52,
+  parameter real shifter_release_v = 0.32,
 
   // Not from a block bench: the closed loop's settling, which no DC figure depends on,
   // and the output's own capacitance beside the load's
@@ -127,13 +127,14 @@ module bantel #(
 
   // state
   real    vref_now, enabled_s, dt, settling, capacitance, drain, target;
-  logic   bias_ok, lines_live, amp_on, clamp_on, divided, observe;
+  logic   bias_ok, lines_live, armed, amp_on, clamp_on, divided, observe;
 
   initial begin
     vout = 0.0;
     vref_now = 0.0;
     enabled_s = 0.0;
     vcore_ok = 1'b0;
+    armed = 1'b0;
     atest = 0.0;
   end
 
@@ -149,12 +150,15 @@ module bantel #(
     vref_now += ((en ? between(vref_low_v, vref_high_v, supply_share(vin)) : 0.0) - vref_now) * settling;
     bias_ok = en && enabled_s >= bias_ready_s;
 
-    // gating of the test lines, which read as normal below the shifters' lowest VCORE
-    lines_live = en && vout >= shifter_min_vcore_v;
-    amp_on = bias_ok && !(lines_live && amp_off);
-    clamp_on = !bias_ok || (lines_live && clamp);
-    divided = !(lines_live && div_open);
-    observe = lines_live && ref_obs;
+    // test lines read as normal while EN is low or below the shifters' release; the macro
+    // arms with vcore_ok high and every line low, and disarms on vcore_ok alone
+    lines_live = en && vout >= shifter_release_v;
+    if (!vcore_ok) armed = 1'b0;
+    else if (!(lines_live && (amp_off || clamp || div_open || ref_obs))) armed = 1'b1;
+    amp_on = bias_ok && !(armed && lines_live && amp_off);
+    clamp_on = !bias_ok || (armed && lines_live && clamp);
+    divided = !(armed && lines_live && div_open);
+    observe = armed && lines_live && ref_obs;
 
     // output
     capacitance = cload + internal_capacitance_f;
@@ -175,8 +179,8 @@ module bantel #(
       if (vout < 0.0) vout = 0.0;
     end
 
-    // detector and test pin
-    if (!en || vout < vcore_ok_fall_v) vcore_ok = 1'b0;
+    // detector, which reports VCORE alone, and test pin
+    if (vout < vcore_ok_fall_v) vcore_ok = 1'b0;
     else if (vout > vcore_ok_rise_v) vcore_ok = 1'b1;
     atest = observe ? vref_now : 0.0;
   end

@@ -30,11 +30,10 @@ xset_n3 set_mid2 nor_dr vss vss sg13_hv_nmos w=0.9u l=0.45u
 xset_inv_p set set_b vin vin sg13_hv_pmos w=0.6u l=0.4u
 xset_inv_n set set_b vss vss sg13_hv_nmos w=0.3u l=0.45u
 
-* disarm while vcore_ok or en is low
-xreset_p1 reset vcore_ok vin vin sg13_hv_pmos w=0.6u l=0.4u
-xreset_p2 reset bgen vin vin sg13_hv_pmos w=0.6u l=0.4u
-xreset_n1 reset vcore_ok reset_mid vss sg13_hv_nmos w=0.6u l=0.45u
-xreset_n2 reset_mid bgen vss vss sg13_hv_nmos w=0.6u l=0.45u
+* disarm while vcore_ok is low
+* EN does not disarm, so a tester that holds VCORE in bypass keeps the mode through an EN pulse.
+xreset_p reset vcore_ok vin vin sg13_hv_pmos w=0.6u l=0.4u
+xreset_n reset vcore_ok vss vss sg13_hv_nmos w=0.6u l=0.45u
 
 * arming latch, reset dominant
 xarmed_p1 armed_stack reset vin vin sg13_hv_pmos w=1u l=0.4u

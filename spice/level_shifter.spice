@@ -1,11 +1,12 @@
-.subckt level_shifter vin vss vcore en in out
+.subckt level_shifter vin vss cascode en in out
 
 * input under cascode
-* the cascode gate sits at vcore, so the lv drain stays below vcore and the shifter
-* lets go of the line by itself once vcore falls below the hv threshold.
-xinput source in vss vss sg13_lv_nmos w=1u l=0.5u $ low threshold, works from in at 0.9 V
-xcascode drain vcore source vss sg13_hv_nmos w=0.6u l=0.5u $ narrow, releases below about 0.5 V of vcore
-xload drain vss vin vin sg13_hv_pmos w=0.3u l=100u $ weak pull-up, 0.05 to 0.5 uA with in high
+* The cascode gate sits on the detector's cascode bias, not on VCORE, so the line lets go at
+* the lv input's threshold, well below the detector's falling trip, and the lv drain stays a
+* threshold below that bias.
+xinput source in vss vss sg13_lv_nmos w=0.5u l=2u $ long, lets go at 0.15 to 0.5 V of in over corners
+xcascode drain cascode source vss sg13_hv_nmos w=0.6u l=0.5u
+xload drain vss vin vin sg13_hv_pmos w=0.3u l=60u $ weak pull-up, 0.1 to 0.6 uA with in high, above the input leakage at 105 C
 xw_drain drain vss cparasitic c=5f
 
 * enable gating

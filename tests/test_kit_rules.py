@@ -56,6 +56,37 @@ EXPECTED = {
 
 RULES = ["LU.b", "M1.e", "M1.f"] + [f"M{n}.{c}" for n in range(2, 6) for c in "ef"] + ["TM2.bR"]
 
+CURRENT = "5.05"
+WIDTH = re.compile(r"^(\S+\.width) worst (\S+) um on (\S+) at \((\S+), (\S+)\), limit (\S+) um: (ok|violation)$")
+VIAS = re.compile(r"^(\S+\.vias) worst (\d+) on (\S+) at \((\S+), (\S+)\), limit (\d+): (ok|violation)$")
+NO_PART = re.compile(r"^(\S+\.(?:width|vias)) (no .*): (ok|violation)$")
+
+# case: nets, exit status, then per path line the verdict, figure, layer and the box that must
+# hold the place, or the verdict and the start of the line where the path has no such part
+PATHS = {
+    "path_narrow": (["vin"], 1, {"vin.width": ("violation", 2.52, "Metal3", (19, 2, 21.52, 40)),
+                                 "vin.vias": ("ok", 20, "Via2", (19, 2, 21.52, 4.5))}),
+    "path_wide": (["vin"], 0, {"vin.width": ("ok", 2.525, "Metal3", (19, 2, 21.525, 40)),
+                               "vin.vias": ("ok", 13, "Via2", (19, 2, 21.525, 4.5))}),
+    "path_few_vias": (["vin"], 1, {"vin.width": ("ok", 3.0, "Metal3", (19, 2, 22, 40)),
+                                   "vin.vias": ("violation", 12, "Via2", (19, 2, 22, 4.5))}),
+    "path_neck": (["vin"], 1, {"vin.width": ("violation", 2.4, "Metal3", (19, 20, 21.4, 22)),
+                               "vin.vias": ("ok", 20, "Via2", (19, 2, 22, 4.5))}),
+    "path_stub": (["vin"], 0, {"vin.width": ("ok", 3.0, "Metal3", (19, 2, 22, 40)),
+                               "vin.vias": ("ok", 20, "Via2", (19, 2, 22, 4.5))}),
+    "path_stack": (["vout"], 0, {"vout.width": ("ok", 4.5, "Metal4", (0, 5.2, 40, 9.7)),
+                                 "vout.vias": ("ok", 32, "Via3", (10, 5.5, 12, 9.4))}),
+    "path_two_stacks": (["vout"], 1, {"vout.width": ("ok", 4.5, "Metal4", (0, 5.2, 40, 9.7)),
+                                      "vout.vias": ("violation", 8, "Via3", (20, 5.5, 20.86, 7.33))}),
+    "path_metal1": (["vin"], 1, {"vin.width": ("violation", 4.0, "Metal1", (18, -30, 22, 4.5)),
+                                 "vin.vias": ("ok", 20, "Via1", (18, 2, 22, 4.5))}),
+    "path_no_route": (["vin"], 1, {"vin.width": ("violation", "no route"), "vin.vias": ("violation", "no route")}),
+    "path_port_on_band": (["vin"], 0, {"vin.width": ("ok", "no wire"), "vin.vias": ("ok", "no via")}),
+}
+
+# cases that the script must refuse to judge, with the nets asked for
+REFUSED = {"path_label_off_metal": ["vin"], "path_no_row": ["vin"], "path_no_band": ["vin"]}
+
 
 def record(kind, data=b""):
     return struct.pack(">HH", len(data) + 4, kind) + data
@@ -77,7 +108,8 @@ def name(text):
     return data + b"\0" * (len(data) % 2)
 
 
-def write_gds(boxes, path):
+def write_gds(case, path):
+    boxes, labels = case
     stamp = struct.pack(">12h", *[0] * 12)
     out = [record(0x0002, struct.pack(">h", 600)), record(0x0102, stamp),
            record(0x0206, name("kit")), record(0x0305, real8(1e-3) + real8(1e-9)),
@@ -87,19 +119,34 @@ def write_gds(boxes, path):
         xy = b"".join(struct.pack(">ii", round(x * 1000), round(y * 1000)) for x, y in corners)
         out += [record(0x0800), record(0x0D02, struct.pack(">h", layer)),
                 record(0x0E02, struct.pack(">h", datatype)), record(0x1003, xy), record(0x1100)]
+    for layer, texttype, text, x, y in labels:
+        out += [record(0x0C00), record(0x0D02, struct.pack(">h", layer)),
+                record(0x1602, struct.pack(">h", texttype)),
+                record(0x1003, struct.pack(">ii", round(x * 1000), round(y * 1000))),
+                record(0x1906, name(text)), record(0x1100)]
     out += [record(0x0700), record(0x0400)]
     path.write_bytes(b"".join(out))
 
 
 def read_case(path):
-    boxes = []
+    """lines of a layer and a box, a box and its columns, rows and pitch, or a text and its place"""
+    boxes, labels = [], []
     for line in path.read_text().splitlines():
         line = line.split("#")[0].strip()
-        if line:
-            layer, *coordinates = line.split()
-            number, datatype = layer.split("/")
-            boxes.append((int(number), int(datatype), *map(float, coordinates)))
-    return boxes
+        if not line:
+            continue
+        layer, *fields = line.split()
+        number, datatype = map(int, layer.split("/"))
+        if not fields[0][0].isdigit() and fields[0][0] not in "-.":
+            labels.append((number, datatype, fields[0], float(fields[1]), float(fields[2])))
+            continue
+        x1, y1, x2, y2 = map(float, fields[:4])
+        columns, rows, pitch = (int(fields[4]), int(fields[5]), float(fields[6])) if len(fields) > 4 else (1, 1, 0.0)
+        for column in range(columns):
+            for row in range(rows):
+                dx, dy = column * pitch, row * pitch
+                boxes.append((number, datatype, x1 + dx, y1 + dy, x2 + dx, y2 + dy))
+    return boxes, labels
 
 
 class KitRules(unittest.TestCase):
@@ -112,13 +159,16 @@ class KitRules(unittest.TestCase):
     def tearDownClass(cls):
         cls.scratch.cleanup()
 
-    def run_script(self, gds, top=TOP):
+    def run_script(self, gds, top=TOP, options=()):
         # a missing interpreter or klayout must fail the test, never skip it
         self.assertTrue(os.access(PYTHON_EXE, os.X_OK), f"no interpreter at {PYTHON_EXE}")
         probe = subprocess.run([PYTHON_EXE, "-c", "import klayout.db"], capture_output=True)
         self.assertEqual(probe.returncode, 0, f"{PYTHON_EXE} cannot import klayout.db")
-        return subprocess.run([PYTHON_EXE, str(SCRIPT), str(gds), top], capture_output=True,
+        return subprocess.run([PYTHON_EXE, str(SCRIPT), str(gds), top, *options], capture_output=True,
                               text=True, timeout=120)
+
+    def path_options(self, nets):
+        return [option for net in nets for option in ("--path", net)] + ["--current", CURRENT]
 
     def gds_of(self, case):
         gds = self.folder / f"{case}.gds"
@@ -154,9 +204,61 @@ class KitRules(unittest.TestCase):
             self.assertTrue(x1 - 0.002 <= x <= x2 + 0.002 and y1 - 0.002 <= y <= y2 + 0.002,
                             f"{case} {rule} at ({x}, {y})")
 
+    def check_path_case(self, case):
+        nets, status, lines = PATHS[case]
+        result = self.run_script(self.gds_of(case), options=self.path_options(nets))
+        output = result.stdout.splitlines()
+        self.assertEqual(result.returncode, status, result.stdout + result.stderr)
+        self.assertEqual(len(output), len(RULES) + 2 * len(nets) + 1, result.stdout)
+        self.assertRegex(output[-1], r"^kit rules: ok$" if status == 0 else r"^kit rules: \d+ violations?$")
+        reported = {}
+        for line in output[len(RULES):-1]:
+            match = WIDTH.match(line) or VIAS.match(line)
+            if match:
+                rule, figure, layer, x, y, _, verdict = match.groups()
+                reported[rule] = (verdict, float(figure), layer, float(x), float(y))
+            else:
+                empty = NO_PART.match(line)
+                self.assertIsNotNone(empty, line)
+                reported[empty.group(1)] = (empty.group(3), empty.group(2))
+        self.assertEqual(sorted(reported), sorted(lines))
+        for rule, expected in lines.items():
+            got = reported[rule]
+            self.assertEqual(got[0], expected[0], f"{case} {rule}")
+            if isinstance(expected[1], str):
+                self.assertEqual(len(got), 2, f"{case} {rule}")
+                self.assertTrue(got[1].startswith(expected[1]), f"{case} {rule}: {got[1]}")
+                continue
+            self.assertEqual(len(got), 5, f"{case} {rule}")
+            self.assertAlmostEqual(got[1], expected[1], delta=0.0005, msg=f"{case} {rule}")
+            self.assertEqual(got[2], expected[2], f"{case} {rule}")
+            x1, y1, x2, y2 = expected[3]
+            self.assertTrue(x1 - 0.002 <= got[3] <= x2 + 0.002 and y1 - 0.002 <= got[4] <= y2 + 0.002,
+                            f"{case} {rule} at ({got[3]}, {got[4]})")
+
     def test_every_case_file_has_an_answer(self):
         files = {path.stem for path in CASES.glob("*.txt")}
-        self.assertEqual(files - set(EXPECTED), {"lu_b_no_tie", "no_layers"})
+        answered = set(EXPECTED) | set(PATHS) | set(REFUSED)
+        self.assertEqual(files - answered, {"lu_b_no_tie", "no_layers"})
+        self.assertEqual(answered - files, set())
+
+    def test_paths_are_left_out_unless_asked(self):
+        result = self.run_script(self.gds_of("path_narrow"))
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertNotIn(".width", result.stdout)
+
+    def test_path_needs_a_current(self):
+        result = self.run_script(self.gds_of("path_wide"), options=["--path", "vin"])
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_path_without_its_label(self):
+        self.assert_refused(self.run_script(self.gds_of("path_wide"), options=self.path_options(["vdd"])))
+
+    def test_path_refusals(self):
+        for case, nets in REFUSED.items():
+            with self.subTest(case=case):
+                self.assert_refused(self.run_script(self.gds_of(case), options=self.path_options(nets)))
 
     def test_no_tie(self):
         result = self.run_script(self.gds_of("lu_b_no_tie"))
@@ -196,6 +298,8 @@ class KitRules(unittest.TestCase):
 
 for case_name in EXPECTED:
     setattr(KitRules, f"test_{case_name}", lambda self, case=case_name: self.check_case(case))
+for case_name in PATHS:
+    setattr(KitRules, f"test_{case_name}", lambda self, case=case_name: self.check_path_case(case))
 
 
 if __name__ == "__main__":

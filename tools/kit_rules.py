@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Measure LU.b and the spacing beside wide lines on a flattened top cell.
+"""Measure LU.b, the spacing beside wide lines and the width of supply paths on a flattened top cell.
 
 The rules are those of the SG13G2 Layout Rules: LU.b in section 7.2.2 with
 the derived layers of section 4.2, M1.e and M1.f in section 5.16, Mn.e and
 Mn.f in section 5.17 and TM2.bR in section 5.25.  LU.b is taken as the
 largest distance from any point of N+Activ inside PWell to the nearest
-substrate tie.  The exit status is 0 when every rule holds, 1 on a violation
-and 2 when the input cannot be judged.
+substrate tie.  The current densities of a path are the average DC densities
+of the kit's technology LEF.  The exit status is 0 when every rule holds, 1 on
+a violation and 2 when the input cannot be judged.
 """
 
 import argparse
+import heapq
+import itertools
 import math
 import pathlib
 import sys
@@ -31,6 +34,10 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Via4": (66, 0),
 }
 
 LATCHUP_LIMIT = 20.0
@@ -49,6 +56,24 @@ REACH = 5.0
 OCTAGON = 1.0 / math.cos(math.pi / 8)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
+
+# average DC density of each metal (mA/um) and of one cut (mA)
+DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0}
+CUT_CURRENT = 0.4
+STACK = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"),
+         ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5")]
+TEXT = 25
+BAND = "Metal2"
+
+# reach of a via landing beyond its cuts (um)
+LANDING = 0.3
+
+# path geometry is doubled, so that an opening of whole database units keeps exactly the wires
+# of a given width or more
+SCALE = 2
+
+# a route still whole at this width (database units) has no wire on it
+WIDEST = 1 << 21
 
 
 class InputError(Exception):
@@ -79,7 +104,19 @@ def load(path, top_name):
         regions[name] = region.merged()
     if all(regions[name].is_empty() for name in ["Activ"] + [rule[1] for rule in WIDE_RULES]):
         raise InputError(f"cell {top_name} holds no Activ or metal shapes")
-    return layout, regions
+
+    labels = []
+    for name in DENSITY:
+        index = layout.find_layer(LAYERS[name][0], TEXT)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text.transformed(shapes.trans())
+                labels.append((text.string, name, text.position()))
+            shapes.next()
+    return layout, regions, labels
 
 
 def circle(radius, sides):
@@ -262,23 +299,261 @@ def wide_spacing(dbu, regions, rule, layer, width, run, limit):
             f"limit {limit:g} um: {verdict}"), verdict == "ok"
 
 
+def pass_row(regions):
+    # the largest Activ shape and those level with it
+    activ = regions["Activ"]
+    if activ.is_empty():
+        raise InputError("no Activ, so no pass row")
+    largest = max(activ.each(), key=lambda polygon: polygon.area()).bbox()
+    extent = db.Box()
+    for polygon in activ.each():
+        box = polygon.bbox()
+        if box.bottom == largest.bottom and box.top == largest.top:
+            extent += box
+    return extent
+
+
+def flood(metal, cuts, seeds):
+    reached = {name: metal[name].interacting(seeds[name]) for name in metal}
+    total = sum(region.count() for region in reached.values())
+    while True:
+        for lower, via, upper in STACK:
+            links = cuts[via].overlapping(reached[lower])
+            reached[upper] = (reached[upper] + metal[upper].overlapping(links)).merged()
+            links = cuts[via].overlapping(reached[upper])
+            reached[lower] = (reached[lower] + metal[lower].overlapping(links)).merged()
+        grown = sum(region.count() for region in reached.values())
+        if grown == total:
+            return reached
+        total = grown
+
+
+def inner_point(polygon):
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+    return max(db.Region(polygon).decompose_trapezoids(), key=lambda part: part.area()).bbox().center()
+
+
+class SupplyPath:
+    def __init__(self, dbu, regions, labels, net, current):
+        self.dbu, self.net, self.current = dbu, net, current
+        grow = db.ICplxTrans(float(SCALE))
+        metal = {name: regions[name].transformed(grow) for name in DENSITY}
+        cuts = {via: regions[via].transformed(grow) for _, via, _ in STACK}
+        if metal[BAND].is_empty():
+            raise InputError(f"no {BAND} for the band of the pass row")
+        row = db.Region(pass_row(regions)).transformed(grow)
+
+        ports = [(name, point) for text, name, point in labels if text == net]
+        if not ports:
+            raise InputError(f"no label {net} on Metal1 to Metal5")
+        self.seeds = {name: db.Region() for name in DENSITY}
+        self.points = []
+        for name, point in ports:
+            spot = db.Box(point * SCALE, point * SCALE).enlarged(1)
+            if metal[name].interacting(db.Region(spot)).is_empty():
+                raise InputError(f"label {net} at ({point.x * dbu:.3f}, {point.y * dbu:.3f}) lies on no {name}")
+            self.seeds[name].insert(spot)
+            self.points.append((name, point * SCALE))
+
+        # the net as drawn, then its band over the pass row, which is never opened
+        net_metal = flood(metal, cuts, self.seeds)
+        self.cuts = {via: cuts[via].overlapping(net_metal[lower]).overlapping(net_metal[upper])
+                     for lower, via, upper in STACK}
+        self.band = net_metal[BAND] & row
+        self.wires = dict(net_metal)
+        self.wires[BAND] = net_metal[BAND] - row
+
+        # a piece that lies wholly within its via landings (a via stack) carries its current
+        # across the layers, not along them, so it has no width to measure
+        self.kept = {}
+        margin = round(LANDING / dbu * SCALE)
+        for name in DENSITY:
+            landings = db.Region()
+            for lower, via, upper in STACK:
+                if name in (lower, upper):
+                    landings += self.cuts[via]
+            self.kept[name] = self.wires[name].inside(landings.sized(margin).merged())
+        self.kept[BAND] += self.band
+
+    def factor(self, name):
+        return round(max(DENSITY.values()) / DENSITY[name])
+
+    def opened(self, width):
+        metal = {}
+        for name, wires in self.wires.items():
+            half = self.factor(name) * width - 1
+            metal[name] = wires.sized(-half).sized(half) if half > 0 else wires.dup()
+            metal[name] = (metal[name] + self.kept[name]).merged()
+        return metal
+
+    def arrives(self, reached):
+        return not (reached[BAND] & self.band).is_empty()
+
+    def reach(self, width):
+        metal = self.opened(width)
+        reached = flood(metal, self.cuts, self.seeds)
+        return metal, reached, self.arrives(reached)
+
+    def um(self, point):
+        return point.x * self.dbu / SCALE, point.y * self.dbu / SCALE
+
+    # widest route, in database units of Metal2 to Metal5
+    def widest(self):
+        low, high = 0, 1024
+        while self.reach(high)[2]:
+            low, high = high, 2 * high
+            if high > WIDEST:
+                return None
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.reach(middle)[2]:
+                low = middle
+            else:
+                high = middle
+        return low
+
+    # the piece that one unit more removes, next to the port's side
+    def narrowest(self, width):
+        _, before, _ = self.reach(width)
+        metal, after, _ = self.reach(width + 1)
+        found = []
+        for name in DENSITY:
+            for polygon in (before[name] - metal[name]).each():
+                piece = db.Region(polygon)
+                touches = not piece.interacting(after[name]).is_empty()
+                touches |= any(spot == name and polygon.inside(point) for spot, point in self.points)
+                for lower, via, upper in STACK:
+                    other = upper if name == lower else lower if name == upper else None
+                    if other is not None:
+                        links = self.cuts[via].overlapping(after[other])
+                        touches |= not piece.overlapping(links).is_empty()
+                found.append((touches, polygon.area(), name, polygon))
+        if not found:
+            raise RuntimeError(f"no narrowest piece on the route of {self.net}")
+        _, _, name, polygon = max(found, key=lambda item: item[:2])
+        return name, self.um(inner_point(polygon))
+
+    # the route whose smallest landing holds the most cuts; routes in parallel are not added up
+    def fewest_cuts(self, width):
+        _, reached, _ = self.reach(width)
+
+        # pieces of metal, and the cuts between each pair
+        nodes, shapes = [], {}
+        for name in DENSITY:
+            shapes[name] = db.Shapes()
+            for polygon in reached[name].each():
+                shapes[name].insert(polygon, len(nodes))
+                nodes.append((name, polygon))
+        edges = {}
+        for lower, via, upper in STACK:
+            for cut in self.cuts[via].each():
+                centre = cut.bbox().center()
+                ends = []
+                for name in (lower, upper):
+                    ends.append(next((shape.prop_id for shape in shapes[name].each_overlapping(db.Box(centre, centre))
+                                      if shape.polygon.inside(centre)), None))
+                if None not in ends:
+                    edges.setdefault(tuple(ends), (via, []))[1].append(centre)
+
+        links = {index: [] for index in range(len(nodes))}
+        for (a, b), (via, centres) in edges.items():
+            spot = db.Box()
+            for centre in centres:
+                spot += centre
+            place = spot.center()
+            for start, end in ((a, b), (b, a)):
+                links[start].append((end, len(centres), via, place))
+
+        # ties go to the landing nearest the port
+        def distance(place):
+            return min(math.hypot(place.x - point.x, place.y - point.y) for _, point in self.points)
+
+        starts = [index for index, (name, polygon) in enumerate(nodes)
+                  if any(spot == name and polygon.inside(point) for spot, point in self.points)]
+        order = itertools.count()
+        heap = [(-math.inf, 0.0, next(order), index, None) for index in starts]
+        heapq.heapify(heap)
+        done = set()
+        while heap:
+            capacity, _, _, index, limit = heapq.heappop(heap)
+            if index in done:
+                continue
+            done.add(index)
+            name, polygon = nodes[index]
+            if name == BAND and not (db.Region(polygon) & self.band).is_empty():
+                if limit is None:
+                    return None
+                count, via, place = limit
+                return count, via, self.um(place)
+            for end, count, via, place in links[index]:
+                if end not in done:
+                    narrower = -capacity > count
+                    heapq.heappush(heap, (max(capacity, -count), distance(place), next(order), end,
+                                          (count, via, place) if narrower else limit))
+        raise RuntimeError(f"no route of {self.net} at the width that reached its band")
+
+    def measure(self):
+        width_limit = self.current / max(DENSITY.values())
+        cut_limit = math.ceil(self.current / CUT_CURRENT - 1e-9)
+        needed = math.ceil(width_limit / self.dbu - 1e-9)
+        if not self.reach(0)[2]:
+            line = "no route from the port to the band over the pass row: violation"
+            return [(f"{self.net}.width {line}", False), (f"{self.net}.vias {line}", False)]
+
+        results = []
+        width = self.widest()
+        if width is None:
+            results.append((f"{self.net}.width no wire between the port and the band: ok", True))
+            width = needed
+        else:
+            name, (x, y) = self.narrowest(width)
+            factor = self.factor(name)
+            verdict = "ok" if width >= needed else "violation"
+            results.append((f"{self.net}.width worst {factor * width * self.dbu:.3f} um on {name} at ({x:.3f}, {y:.3f}), "
+                            f"limit {factor * width_limit:.3f} um: {verdict}", verdict == "ok"))
+
+        # cuts are counted on routes that are wide enough, or as wide as any if none is
+        fewest = self.fewest_cuts(min(width, needed))
+        if fewest is None:
+            results.append((f"{self.net}.vias no via between the port and the band: ok", True))
+        else:
+            count, via, (x, y) = fewest
+            verdict = "ok" if count >= cut_limit else "violation"
+            results.append((f"{self.net}.vias worst {count} on {via} at ({x:.3f}, {y:.3f}), "
+                            f"limit {cut_limit}: {verdict}", verdict == "ok"))
+        return results
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rules on a GDS.")
+    parser = argparse.ArgumentParser(description="Measure LU.b, the wide-line spacing rules and supply paths on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("top")
+    parser.add_argument("--path", action="append", default=[], metavar="NET",
+                        help="measure the path from the port labelled NET to the pass row")
+    parser.add_argument("--current", type=float, metavar="MA", help="current of every path, mA")
     args = parser.parse_args(argv)
+    if args.path and not (args.current and args.current > 0):
+        parser.error("--path needs a positive --current")
 
     # the layout must outlive the regions, which some versions read from it lazily
     try:
-        layout, regions = load(args.gds, args.top)
+        layout, regions, labels = load(args.gds, args.top)
     except InputError as error:
         print(f"kit rules: {error}", file=sys.stderr)
         return 2
     dbu = layout.dbu
 
     try:
+        paths = [SupplyPath(dbu, regions, labels, net, args.current) for net in args.path]
         results = [latchup(dbu, regions)]
         results += [wide_spacing(dbu, regions, *rule) for rule in WIDE_RULES]
+        for path in paths:
+            results += path.measure()
+    except InputError as error:
+        print(f"kit rules: {error}", file=sys.stderr)
+        return 2
     except RuntimeError as error:
         print(f"kit rules: measurement failed: {str(error).splitlines()[0]}", file=sys.stderr)
         return 2

@@ -8,7 +8,7 @@ A current-mode bandgap on an npn13G2 pair sets a reference of about 1.0 V. A sin
 
 ```
           EN                                          AMP_OFF CLAMP DIV_OPEN REF_OBS (core level)
-           |                                                 |   level_shifter x5 (with vcore_ok)
+           |                                                 |   level_shifter x4
            v                                                 v
       +----------+  bgen, ampen, clampon, divon, aton (and complements)
       | en_logic |<---- bias_ok, vcore_ok ----------------------------------------+
@@ -82,9 +82,10 @@ The sign-off tool `signoff` must be on the path, with ngspice 45, KLayout, Magic
 |---|---|
 | `make sim` | the whole regulator at typical: start-up from enable, with the output, settling time and peak printed |
 | `make layout` | draws the core, `build/gds/ldo_core.gds`, with KLayout on the kit's PCells |
-| `make rules` | measures LU.b and the spacing beside wide lines on the drawn core with `tools/kit_rules.py` |
+| `make rules` | measures LU.b, the spacing beside wide lines and the width and cuts of the vin and vout paths on the drawn core with `tools/kit_rules.py` |
 | `make test` | the unit tests, `make rules`, then `signoff run signoff/ldo_core.toml` (the drawn core alone) and `signoff run signoff/bantel.toml` over every corner, then prints `signoff/pending` (this is what `.ci/run` calls) |
-| `make records` | the model bench at tt, 27 C, then the real-number model over the whole grid of VIN and load and over EN toggles, written to `doc/runs/model-records.md` |
+| `make records` | the model bench at every corner and at -40, 27 and 105 C, then the real-number model over the whole grid of VIN and load and over EN toggles with the parameters of tt, 27 C, written to `doc/runs/model-records.md` with the detector's trips and the shifters' release at every corner; it also writes those parameters for `ctrl_bench` to `benches/ctrl_parameters.sv` |
+| `make hints` | the benches' operating-point hints, `benches/hints.inc` (regulating at 3.3 V and 1 mA) and `benches/hints_bypass.inc` (in bypass with the tester at 1.30 V), from settled runs of the whole regulator at tt, -40, 27 and 105 C (`tools/hints.py`) |
 | `make plots` | the datasheet's curves in `doc/plots`, from bench runs at tt (`tools/plots.py`, matplotlib in `build/venv`) |
 
 `.ci/run` also needs Icarus Verilog, Yosys and OpenROAD with the flow scripts in `$FLOW_HOME`, for the controller's benches and its flow.

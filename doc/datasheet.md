@@ -10,9 +10,11 @@ A current-mode bandgap sets a reference of about 1.0 V. A single-stage NMOS-inpu
            EN (VIN level)                         AMP_OFF CLAMP DIV_OPEN REF_OBS (core level)
              |                                                 ^  from bantel_ctrl
              v                                                 |
-        +----------+  bias_ok, vcore_ok        +---------------+---------------+
-        | en_logic |<--------------------------| level shifters (x5)           |
+        +----------+  bias_ok                  +---------------+---------------+
+        | en_logic |<--------------------------| level shifters (x4)           |
         +----------+                           +-------------------------------+
+             ^  vcore_ok (VIN level)                           ^  cascode bias
+             +------------------------------------------ vcore_det
              |
   +------------+ kick +---------+  vref   +------------ ldo_core (drawn) ------------+
   | bg_startup |------| bandgap |----+--->| error amplifier -> gate -> pass PMOS      |--> VOUT (VCORE)
@@ -38,10 +40,10 @@ A current-mode bandgap sets a reference of about 1.0 V. A single-stage NMOS-inpu
 | clamp | input | VCORE CMOS | pulls the pass gate to VIN |
 | div_open | input | VCORE CMOS | opens the feedback divider at its ground end |
 | ref_obs | input | VCORE CMOS | connects the reference to ATEST |
-| vcore_ok | output | VCORE CMOS | high while EN is high and VOUT is above the detector's trip |
+| vcore_ok | output | VCORE CMOS | high while VOUT is above the detector's trip, whatever EN |
 | atest | inout | 0 to VIN | analog test pin |
 
-The four test inputs read as low whenever EN is low or VCORE is below about 0.5 V, so a collapsed VCORE can never hold the pass device off.
+The detector runs whenever VIN is up, so vcore_ok reports VCORE alone and is low at any VCORE below its trip. The four test inputs read as low whenever EN is low or VCORE is below the level shifters' release, which lies below the detector's falling trip at every corner and temperature (table below), so a collapse of VCORE clears vcore_ok before the lines let go, and a collapsed VCORE can never hold the pass device off. The test mode arms only with vcore_ok high and every test input low, and disarms on vcore_ok alone.
 
 ### Controller `bantel_ctrl`
 
@@ -94,9 +96,12 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | current sunk from a forced VCORE | bypass, 0.9 to 1.32 V, 105 C | 0.046 | | 0.059 | uA | run A, `bypass`, test lines as waveforms |
 | pass device leakage into a forced VCORE | bypass, 0.9 to 1.32 V, every corner and temperature (net of the sunk current; negative where VCORE sinks more) | -0.054 | | 0.007 | uA | run A, `bypass`, test lines as waveforms |
 | ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST | -2.56 | -2.16 | -1.80 | mV | run A, `atest` |
-| VCORE detector trip | rising; falling | 0.67; 0.56 | | | V | run C, model bench block benches, tt, 27 C |
+| VCORE detector trip | rising; falling, 3.3 V | 0.65; 0.52 | | | V | run C, model bench block benches, tt, 27 C |
+| level shifter release | VCORE at which a held test input reads low, 3.3 V | | 0.32 | | V | run C, tt, 27 C |
+| detector falling trip less shifter release | 1.6 and 3.6 V, every corner, -40 to 105 C | 0.128 | 0.187 | 0.252 | V | run C, model bench at every corner and temperature (lowest at fast, -40 C) |
+| detector falling trip less shifter release, mismatch | fast, -40 C, 30 samples, mean - 3 sigma | 0.085 | | | V | run E, model bench with 30 mismatch samples (sigma 14 mV) |
 
-Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 2026-12-25 (extracted core). Run C is the model bench at tt, 27 C of `make records` on 2026-12-25 (block benches). Run D is the bench runs of `make plots` at tt, 27 C, without mismatch, on 2026-12-25 (extracted core).
+Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 2026-12-25 (extracted core). Run C is the model bench of `make records` at every corner and at -40, 27 and 105 C on 2026-12-25 (block benches on the schematic, with the extracted core). Run E is `signoff sim signoff/bantel.toml model --corner fast --at temp=-40 --samples 30` on 2026-12-25 (block benches on the schematic). Run D is the bench runs of `make plots` at tt, 27 C, without mismatch, on 2026-12-25 (extracted core).
 
 ### Controller
 
@@ -143,7 +148,7 @@ tdo stays high until the last change, so the tester can poll it. The tester keep
 4. Return VCORE to 1.30 V, send the key and the normal code, and wait for tdo low.
 5. Release VCORE. The output settles back to 1.2 V.
 
-A core reset (por_n) during bypass leaves bypass standing. If the tester lets VCORE go in bypass, VCORE falls, vcore_ok resets the controller and the regulator restarts by itself.
+A core reset (por_n) during bypass leaves bypass standing, and so does a pulse of EN low while the tester holds VCORE: the pass device stays off, and the current out of the regulator into the tester after EN returns is held to 1 uA (`bypass_en_pulse`). If the tester lets VCORE go in bypass, VCORE falls, vcore_ok falls before the test inputs let go and resets the controller, and the regulator restarts by itself (`bypass_release_reset`, `bypass_recovery`).
 
 ## Layout
 
@@ -155,7 +160,7 @@ The controller is placed and routed by the kit's stock OpenROAD flow (`flow/run.
 
 ## Real-number model
 
-`model/bantel.sv` is a SystemVerilog real-number model of the macro for chip simulations, with the ports of the macro plus the load (`iload`, `cload`) and the tester (`tester_on`, `tester_v`). It models regulation against VIN and load, dropout, start-up after EN, the four test lines and their gating, bypass with VCORE forced, vcore_ok and ATEST. Its parameters (the reference at both supply ends, the divider's ratio and resistance, the amplifier's offset and gain, the pass device's gate drive and on-resistance at three loads and at the amplifier's lowest gate, the detector's trips and the level shifters' lowest VCORE) come from block benches that the model bench runs at each corner and temperature; the defaults are those of tt and 27 C.
+`model/bantel.sv` is a SystemVerilog real-number model of the macro for chip simulations, with the ports of the macro plus the load (`iload`, `cload`) and the tester (`tester_on`, `tester_v`). It models regulation against VIN and load, dropout, start-up after EN, the four test lines and their gating, bypass with VCORE forced, vcore_ok and ATEST. Its parameters (the reference at both supply ends, the divider's ratio and resistance, the amplifier's offset and gain, the pass device's gate drive and on-resistance at three loads and at the amplifier's lowest gate, the detector's trips and the level shifters' release) come from block benches that the model bench runs at each corner and temperature; the defaults are those of tt and 27 C.
 
 The model bench compares the model with the transistors at VIN 1.6 and 3.6 V and loads of 10 uA, 1 mA and 5 mA, at every corner and at -40 and 105 C. In run A the largest difference was 0.44 mV (slow, 105 C) against the specification's 5 mV, and the model's own output spanned 1.1915 to 1.2083 V. Records of the model over the whole grid of VIN and load and over EN toggles are in the model records (`make records`), all inside 1.152 to 1.248 V and settled within 14 us. The model's start-up is a first-order rise of the reference and the loop, without the transistors' start-up detail, and its loop time constant and internal capacitance are set values, not block figures.
 

@@ -51,7 +51,7 @@ Direct ngspice runs of the sign-off decks of 2026-12-25 (schematic, the committe
 
 Where the old bench gave figures, the new ones agree within 10 uV in output and 0.5 uV in offset (tt, -40 C, samples 1 and 2). Fast, 27 C, sample 24 moved by 0.3 and 0.1 mV, because its old path started from the transient fallback's snapshot. A `.dc` run of the same sample from the new hints, all by Newton, gives 1.19331 and 1.19709 V, as the new bench does.
 
-## Present bench: hints by temperature on the extracted core
+## Hints by temperature on the extracted core
 
 With the core simulated from its extraction, the core's hints named nets that the extraction does not have (`xamp.tail` is `xamp_tail` there), and at -40 C half of the samples lost their operating point. The hints now name the extraction's nets, include the bandgap's `s1` net that the earlier list missed, and come in three sets, taken from settled runs at tt without mismatch at -40, 27 and 105 C. The deck carries a `hint_temp` parameter, and the control section sets it to the run's temperature with `alterparam` and parses the deck again with `reset`, so the nearest set is used. The mismatch draw of each sample is the same after `reset` (tt, -40 C, sample 1 gave the same three figures to the last printed digit).
 
@@ -79,3 +79,37 @@ The three corners took 1259, 1119 and 1139 s of CPU for their 120 runs each (the
 ## Hot samples walked from 27 C
 
 The lost samples are all at 105 C, where the path is a DC sweep whose first point is found by Newton from the 105 C hints. The sweep was tried as a nested `dc` over temperature, starting from the 27 C hints at 27 C and walking to 105 C, each temperature's path starting from the end of the one before. For the samples that ran both ways the figures agreed to the last printed digit (tt, 105 C, sample 2: 1.20363 V, 1.20845 V, 1.29869 mV), and the walk recovered the lost samples 1, 9 and 12 at tt. `signoff sim signoff/bantel.toml dc --corner tt --at temp=105` (30 samples, extracted core, 2026-12-25) still lost 2 of 30 with two steps of 39 C (samples 18 and 22) and 2 of 30 with six steps of 13 C (samples 12 and 22), each on the first point at 105 C after the path at the temperature below had converged, and the six steps cost about 6 s more a run. The walk was not kept, and the rows stay on the pending list with their figures from the runs that finish.
+
+## Present bench: the hot path from a supply ramp
+
+The sign-off run with the bench of the section on hints by temperature lost 8 of the 270 runs of the 3-sigma rows, all at 105 C: tt samples 1, 9 and 12, slow samples 3, 10 and 27, and fast samples 12 and 30. Each failed at the first point of the `.dc` path, where Newton from the 105 C hints did not converge and every gmin and source step failed, so both rows had no figure.
+
+The cause is the start, not the path. At 105 C the path needs a DC solution of the whole regulator at 3.3 V and 1 mA before it can move, Newton cannot find it from the hints even for the nominal circuit, and the steps find it in most samples but not in all. A transient started from a stepped point had stopped at its first time point, which is why 105 C had kept the `.dc` path.
+
+At 105 C the supply now ramps from 0 V over the first 20 us of the 100 us hold at the start, and the path is the transient that the colder runs use, with the same plateaus, the same settling and return tests and the same figures. The only DC solution needed is the one at 0 V, where every device is off, and the regulator starts up within the hold before the path moves. The control section sets the ramp's start with `alterparam` before the `reset` that already picks the hints, and the deck reads no net inside the regulator beyond `vref` and `fb`, which the hints name as well. At -40 and 27 C the supply is a flat PWL at 3.3 V, whose two breakpoints are the only change there (tt, -40 C, sample 2 printed the same figures, with 711 time points against 703).
+
+The ramp was also tried at -40 C, on tt sample 2. It took 40.0 s of CPU and 4796 time points against 7.1 s and 703 from Newton, so the colder runs keep their Newton start. The start-up takes about 2000 of the time points, in bursts as VIN passes 0.8, 1.2 and 1.5 V, and ramps of 5 and 50 us cost the same as 20 us.
+
+The figures below come from ngspice runs of the sign-off's dc decks at 105 C (`signoff sim signoff/bantel.toml dc --corner C --at temp=105`), with the core from its extraction and the other blocks from their schematics, one deck for each sample with the sample's number as its seed, and the figures printed to ten digits. CPU is user time with three runs at once on a shared machine. `signoff sim` of the new bench at tt, 105 C, samples 1 and 2 printed the same figures as these decks. Two samples that finish both ways agree within 1 uV in output and 0.4 uV in offset. The transient figures pass through `meas`, which keeps seven digits, so output differences below 1 uV are not resolved.
+
+| Sample at 105 C | Path | CPU (s) | Offset (mV) | Lowest (V) | Highest (V) |
+|---|---|---|---|---|---|
+| tt, 2 | `.dc` from the hints | 14.3 | 1.2986880 | 1.2036283 | 1.2084515 |
+| tt, 2 | supply ramp | 32.4 | 1.2986747 | 1.2036280 | 1.2084520 |
+| fast, 1 | `.dc` from the hints | 12.8 | 2.4825351 | 1.1940458 | 1.1990755 |
+| fast, 1 | supply ramp | 33.6 | 2.4822220 | 1.1940450 | 1.1990760 |
+
+All eight lost samples finish on the ramp, with outputs from 1.18839 to 1.21421 V. The old path spent 26.7 s of CPU before it gave up on tt sample 1.
+
+| Sample at 105 C | CPU (s) | Offset (mV) | Lowest (V) | Highest (V) |
+|---|---|---|---|---|
+| tt, 1 | 33.0 | 2.44503 | 1.19892 | 1.20392 |
+| tt, 9 | 31.1 | 1.69643 | 1.19495 | 1.19963 |
+| tt, 12 | 35.8 | 2.91528 | 1.19473 | 1.19956 |
+| slow, 3 | 47.6 | 1.94108 | 1.19907 | 1.20383 |
+| slow, 10 | 43.8 | -0.53246 | 1.20972 | 1.21421 |
+| slow, 27 | 46.0 | 2.26920 | 1.20569 | 1.21037 |
+| fast, 12 | 44.1 | 2.91436 | 1.18995 | 1.19484 |
+| fast, 30 | 45.0 | 1.05798 | 1.18839 | 1.19323 |
+
+A run at 105 C now takes 31 to 48 s of CPU against 13 to 14 s where the `.dc` path converged, so the 90 runs at 105 C cost about half an hour of CPU more. The model bench reads its six points from the same path, and at tt it agrees with the transistors within 0.352 mV at -40 C and 0.407 mV at 105 C (`signoff sim signoff/bantel.toml model --corner tt`, extracted core). The 3-sigma rows stay on the pending list until a sign-off run over all 270 runs gives their figures.

@@ -1,6 +1,6 @@
 # Records on the real-number model
 
-Made by `make records` (tools/model_records.py) on the real-number model, with the parameters that the model bench took from its block benches (`signoff sim` of the model bench at tt, 27 C, extracted core, 2026-12-25). These are model figures, not transistor figures. The model agrees with the transistors within the model_agreement row at the six points that the model bench compares.
+Made by `make records` (tools/model_records.py) on the real-number model, with the parameters that the model bench took from its block benches at tt, 27 C (signoff sim of the model bench at every corner, -40, 27 and 105 C, extracted core, 2026-12-25). These are model figures, not transistor figures. The model agrees with the transistors within the model_agreement row at the six points that the model bench compares.
 
 | parameter | value |
 |---|---|
@@ -28,13 +28,29 @@ Made by `make records` (tools/model_records.py) on the real-number model, with t
 | ron_light_low_ohm | 6587.97 |
 | ron_mid_high_ohm | 2282.76 |
 | ron_mid_low_ohm | 381.517 |
-| shifter_min_vcore_v | 0.62551 |
-| vcore_ok_fall_v | 0.563933 |
-| vcore_ok_rise_v | 0.672551 |
+| shifter_release_v | 0.316815 |
+| vcore_ok_fall_v | 0.518549 |
+| vcore_ok_rise_v | 0.647455 |
 | vin_high_v | 3.6 |
 | vin_low_v | 1.6 |
 | vref_high_v | 1.00713 |
 | vref_low_v | 1.00568 |
+
+## Detector and level shifters by corner and temperature
+
+The detector's trips and the VCORE at which a level shifter lets go of a held line, at 3.3 V, and the lowest margin of the falling trip over the shifters' release at 1.6 and 3.6 V (release_margin_v), from the model bench at each corner and temperature. A collapse of VCORE must clear vcore_ok before the lines let go, so every margin must be positive.
+
+| run | vcore_ok_rise_v | vcore_ok_fall_v | shifter_release_v | release_margin_v |
+|---|---|---|---|---|
+| fast_temp_-40.0 | 0.5807 | 0.4547 | 0.3139 | 0.1282 |
+| fast_temp_105.0 | 0.5908 | 0.4638 | 0.2130 | 0.2353 |
+| fast_temp_27.0 | 0.5589 | 0.4333 | 0.2707 | 0.1487 |
+| slow_temp_-40.0 | 0.7708 | 0.6457 | 0.4087 | 0.2236 |
+| slow_temp_105.0 | 0.7104 | 0.5737 | 0.3051 | 0.2521 |
+| slow_temp_27.0 | 0.7358 | 0.6047 | 0.3642 | 0.2256 |
+| tt_temp_-40.0 | 0.6793 | 0.5548 | 0.3607 | 0.1811 |
+| tt_temp_105.0 | 0.6440 | 0.5136 | 0.2584 | 0.2392 |
+| tt_temp_27.0 | 0.6475 | 0.5185 | 0.3168 | 0.1873 |
 
 ## VOUT over supply and load
 
