@@ -219,15 +219,18 @@ def core(folder, header, cells, supply, ref):
 # VCORE detector and level shifter
 
 DETECTOR = """vsup vin 0 {supply}
-vcore vout 0 pwl(0 0 100u 1.3 200u 0)
-xdet vin 0 vout ok ok_h cascode vcore_det
+vcore vout 0 pwl(0 0 100u 1.3 200u 0 210u 0.9 240u 0.9 240.001u 0)
+xdet vin 0 vout ok ok_h cascode shift_bias vcore_det
 xw_ok_h ok_h 0 cparasitic c=10f
 xw_cascode cascode 0 cparasitic c=20f
+xw_shift_bias shift_bias 0 cparasitic c=20f
 cok ok 0 20f
-xshift vin 0 cascode vin vout shifted level_shifter
+xshift vin 0 cascode shift_bias vout shifted level_shifter
 bhalf ok_diff 0 v = v(ok) - 0.5 * v(vout)
 .control
-tran 20n 200u 0 100n
+tran 20n 250u 0 100n
+
+* trips and release on a ramp of 13 mV/us
 meas tran rise_s when v(ok_diff)=0 rise=1 td=30u
 meas tran fall_s when v(ok_diff)=0 fall=1 td=100u
 meas tran release_s when v(shifted)={half} fall=1 td=100u
@@ -236,10 +239,18 @@ let fall = (200u - fall_s) * 1.3 / 100u
 let release = (200u - release_s) * 1.3 / 100u
 let low_from = fall_s + 2u
 meas tran low_max max v(ok) from=$&low_from to=200u
+
+* VCORE collapsing from 0.9 V in 1 ns
+meas tran collapse_ok_s when v(ok_h)={half} fall=1 td=240u
+meas tran collapse_release_s when v(shifted)={half} fall=1 td=240u
+let collapse_ok = (collapse_ok_s - 240u) * 1e9
+let collapse_release = (collapse_release_s - 240u) * 1e9
 echo "vcore_ok_rise_v = $&rise"
 echo "vcore_ok_fall_v = $&fall"
 echo "shifter_release_v = $&release"
 echo "vcore_ok_low_max_v = $&low_max"
+echo "collapse_vcore_ok_ns = $&collapse_ok"
+echo "collapse_release_ns = $&collapse_release"
 .endc
 """
 
@@ -251,7 +262,8 @@ def detector(folder, header, cells, supply, name="detector"):
     figures = simulate(folder, name, "VCORE detector and level shifter", header, cells,
                        DETECTOR.format(supply=supply, half=supply / 2))
     return {key: need(figures, key, name)
-            for key in ("vcore_ok_rise_v", "vcore_ok_fall_v", "shifter_release_v", "vcore_ok_low_max_v")}
+            for key in ("vcore_ok_rise_v", "vcore_ok_fall_v", "shifter_release_v", "vcore_ok_low_max_v",
+                        "collapse_vcore_ok_ns", "collapse_release_ns")}
 
 
 def detector_order(folder, header, cells):
@@ -335,7 +347,7 @@ def gather(folder, header, cells):
             parameters["divider_resistance_ohm"] = block["divider_resistance_ohm"]
     figures = detector(folder, header, cells, 3.3)
     parameters.update({key: figures[key] for key in ("vcore_ok_rise_v", "vcore_ok_fall_v", "shifter_release_v")})
-    return parameters
+    return parameters, figures
 
 
 def main():
@@ -349,7 +361,7 @@ def main():
     folder = pathlib.Path(options.folder).resolve()
     header, cells = pathlib.Path(options.header).resolve(), pathlib.Path(options.netlist).resolve()
     try:
-        parameters = gather(folder, header, cells)
+        parameters, detector_figures = gather(folder, header, cells)
         model = run_model(folder, parameters)
         circuit = transistors(folder, header, cells)
         error_v = largest_error(model, circuit)
@@ -366,6 +378,9 @@ def main():
         print(f"vout_v = {model_v:.6f}")
     print(f"vout_error_mv = {error_v * 1e3:.4f}")
     print(f"release_margin_v = {order_v:.4f}")
+    print(f"vcore_ok_low_max_v = {detector_figures['vcore_ok_low_max_v']:.4f}")
+    print(f"collapse_vcore_ok_ns = {detector_figures['collapse_vcore_ok_ns']:.1f}")
+    print(f"collapse_release_ns = {detector_figures['collapse_release_ns']:.1f}")
     return 0
 
 

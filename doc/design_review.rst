@@ -403,3 +403,59 @@ Findings on the model, controller and drawn core
      - Open: operating points from complete hints and step limits set by
        the waveforms.
      - ``ci_time`` on the pending list
+
+Findings on the changed detector, shifters and enable logic
+-----------------------------------------------------------
+
+The review ran the changed blocks alone and the whole macro on the schematic at every
+corner, -40, 27 and 105 C and VIN 1.6 and 3.6 V. It found these held: the static order of
+the falling trip (0.448 to 0.666 V) over the release, with a margin of 85 mV at mean - 3 sigma
+over 28 mismatch seeds at ff, -40 C, 3.6 V; vcore_ok low below the trip; a line at 0 V read
+as low; no lv junction above 1.5 V on VIN ramps of 10 us and 1 ms, with VCORE at 0 or
+1.32 V; the detector's start-up in 72 runs; no release of the pass gate when EN returns in
+bypass (pulses of 50 ns to 30 us); and a net current from a forced VCORE of under 1 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The order held only on slow ramps. With VCORE stepped from 0.9 V to
+       0 in 1 ns, the lines read low 26 to 192 ns after the edge and
+       vcore_ok_h fell 451 to 1129 ns after it, and a 1 us fall reversed the
+       order at every corner; on the whole macro a release into 240 ohm
+       dropped the lines 846 ns before the detector tripped.
+     - high
+     - Each shifter's load is 0.3 of the detector's unit from a bias leg of
+       its own and charges an 8 by 8 um cap_cmim, so a line lets go 1.5 to
+       5.3 us after a collapse, at least 2.5 times as late as vcore_ok falls
+       at every corner. A dip shorter than the detector's response is
+       filtered by both.
+     - the model records' collapse columns at every corner and
+       temperature; ``bypass_release_reset``
+   * - 39
+     - The shifters were gated by EN, so an EN pulse in bypass closed the
+       divider across the forced VCORE: 39 uA at 0.9 V (tt, 27 C, 3.3 V),
+       up to 63 uA at 1.32 V (ss, -40 C, 1.6 V), for pulses of 50 ns to
+       30 us.
+     - medium
+     - The shifters have no EN input. EN still turns the amplifier off and
+       clamps the pass gate inside en_logic, and the divider follows
+       DIV_OPEN.
+     - ``bypass_en_pulse``
+   * - 40
+     - The release followed VIN and fell to 0.100 V at ff, 105 C, 1.6 V, so
+       a low CLAMP line offset to 0.15 V for 500 ns clamped the pass gate
+       while regulating.
+     - medium
+     - A weak 0.15/16 um input under the mirrored load puts the release at
+       0.25 to 0.40 V at every corner, independent of VIN. A capacitor on
+       the input's drain holds the charge that a 1 ns line edge draws from
+       it (9 V on a bare node) below 1.2 V.
+     - the model records' release column; ``bypass_stress``
+

@@ -47,7 +47,7 @@ module bantel #(
   // VCORE detector trips and the VCORE at which the level shifters let go of a held line
   parameter real vcore_ok_rise_v = 0.65,
   parameter real vcore_ok_fall_v = 0.52,
-  parameter real shifter_release_v = 0.32,
+  parameter real shifter_release_v = 0.24,
 
   // Not from a block bench: the closed loop's settling, which no DC figure depends on,
   // and the output's own capacitance beside the load's

@@ -1,4 +1,4 @@
-.subckt vcore_det vin vss vout vcore_ok vcore_ok_h cascode
+.subckt vcore_det vin vss vout vcore_ok vcore_ok_h cascode shift_bias
 
 * reference current, about 0.2 uA
 * The detector runs whenever VIN is up, with no enable, so that vcore_ok reports VCORE alone
@@ -12,6 +12,13 @@ xlift lift lift bias_n vss sg13_lv_nmos w=4u l=4u $ drain room for the degenerat
 xstack_b mirror cascode cascode_b vss sg13_hv_nmos w=4u l=1u $ keeps xwide below 1.5 V
 xmirror mirror mirror vin vin sg13_hv_pmos w=1u l=4u $ long for matching at 0.2 uA
 xmirror_a cascode mirror vin vin sg13_hv_pmos w=1u l=4u
+
+* level shifters' bias
+* a leg of its own, so the shifters' drain swings kick this diode and not the reference's mirror
+xshift_sink shift_source bias_n vss vss sg13_lv_nmos w=1u l=4u $ one unit
+xshift_cascode shift_bias cascode shift_source vss sg13_hv_nmos w=1u l=1u $ keeps the lv drain below 1 V
+xshift_diode shift_bias shift_bias vin vin sg13_hv_pmos w=1u l=4u
+xshift_hold vin shift_bias cap_cmim w=12u l=12u $ about 0.2 pF, holds the bias while four drains swing
 
 * start-up
 * the kick leg sinks three units once the loop runs, far more than the long load gives,

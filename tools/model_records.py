@@ -82,25 +82,36 @@ def startup_section(output):
 ORDER = ("vcore_ok_rise_v", "vcore_ok_fall_v", "shifter_release_v")
 
 
+LOGGED = ("release_margin_v", "collapse_vcore_ok_ns", "collapse_release_ns")
+
+
 def order_section(paths):
     """The detector's trips and the shifters' release of every model bench run given."""
     lines = ["## Detector and level shifters by corner and temperature", "",
-             "The detector's trips and the VCORE at which a level shifter lets go of a held line, at 3.3 V, "
-             "and the lowest margin of the falling trip over the shifters' release at 1.6 and 3.6 V "
-             "(release_margin_v), from the model bench at each corner and temperature. A collapse of VCORE "
-             "must clear vcore_ok before the lines let go, so every margin must be positive.", "",
-             "| run | " + " | ".join(ORDER) + " | release_margin_v |", "|---" * (len(ORDER) + 2) + "|"]
+             "The detector's trips and the VCORE at which a level shifter lets go of a held line, at 3.3 V on a "
+             "ramp of 13 mV/us, and the lowest margin of the falling trip over the shifters' release at 1.6 and "
+             "3.6 V (release_margin_v), from the model bench at each corner and temperature. The last two columns "
+             "are the times from a collapse of VCORE from 0.9 V to 0 in 1 ns to vcore_ok low and to the "
+             "shifter's release, at 3.3 V. A collapse must clear vcore_ok before the lines let go, so every "
+             "margin must be positive and every release must come later than vcore_ok.", "",
+             "| run | " + " | ".join(ORDER + LOGGED) + " |", "|---" * (len(ORDER) + len(LOGGED) + 1) + "|"]
     misses = 0
     for path in paths:
         values = dict(read_parameters(path))
         log = pathlib.Path(path).with_name("command.log").read_text()
-        margin = re.search(r"^release_margin_v = ([-+0-9.eE]+)$", log, re.M)
-        if not margin or any(name not in values for name in ORDER):
-            raise RecordError(f"{path} or its command.log lacks the detector's figures")
-        margins = float(margin[1])
-        misses += margins <= 0
+        logged = {}
+        for name in LOGGED:
+            found = re.search(rf"^{name} = ([-+0-9.eE]+)$", log, re.M)
+            if not found:
+                raise RecordError(f"{path}: its command.log lacks {name}")
+            logged[name] = float(found[1])
+        if any(name not in values for name in ORDER):
+            raise RecordError(f"{path} lacks the detector's parameters")
+        misses += logged["release_margin_v"] <= 0 or logged["collapse_release_ns"] <= logged["collapse_vcore_ok_ns"]
         lines.append(f"| {pathlib.Path(path).parent.name} | "
-                     + " | ".join(f"{float(values[name]):.4f}" for name in ORDER) + f" | {margins:.4f} |")
+                     + " | ".join(f"{float(values[name]):.4f}" for name in ORDER) + " | "
+                     + " | ".join(f"{logged[name]:.4f}" if name.endswith("_v") else f"{logged[name]:.0f}"
+                                  for name in LOGGED) + " |")
     return lines, misses
 
 

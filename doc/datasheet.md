@@ -43,7 +43,7 @@ A current-mode bandgap sets a reference of about 1.0 V. A single-stage NMOS-inpu
 | vcore_ok | output | VCORE CMOS | high while VOUT is above the detector's trip, whatever EN |
 | atest | inout | 0 to VIN | analog test pin |
 
-The detector runs whenever VIN is up, so vcore_ok reports VCORE alone and is low at any VCORE below its trip. The four test inputs read as low whenever EN is low or VCORE is below the level shifters' release, which lies below the detector's falling trip at every corner and temperature (table below), so a collapse of VCORE clears vcore_ok before the lines let go, and a collapsed VCORE can never hold the pass device off. The test mode arms only with vcore_ok high and every test input low, and disarms on vcore_ok alone.
+The detector runs whenever VIN is up, so vcore_ok reports VCORE alone and is low at any VCORE below its trip. The four test inputs read as low whenever VCORE is below the level shifters' release, which lies below the detector's falling trip at every corner and temperature (table below). A shifter lets go of a line 1.5 to 5.3 us after VCORE collapses or the controller drops it, at least twice as late as the detector clears vcore_ok, and asserts a line within 0.4 us. A collapse of VCORE therefore clears vcore_ok before the lines let go, and a collapsed VCORE can never hold the pass device off. The test mode arms only with vcore_ok high and every test input low, and disarms on vcore_ok alone. While EN is low the amplifier is off and the pass gate is clamped whatever the test inputs, and the divider follows DIV_OPEN, so it stays open through an EN pulse in bypass.
 
 ### Controller `bantel_ctrl`
 
@@ -97,9 +97,10 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | pass device leakage into a forced VCORE | bypass, 0.9 to 1.32 V, every corner and temperature (net of the sunk current; negative where VCORE sinks more) | -0.054 | | 0.007 | uA | run A, `bypass`, test lines as waveforms |
 | ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST | -2.56 | -2.16 | -1.80 | mV | run A, `atest` |
 | VCORE detector trip | rising; falling, 3.3 V | 0.65; 0.52 | | | V | run C, model bench block benches, tt, 27 C |
-| level shifter release | VCORE at which a held test input reads low, 3.3 V | | 0.32 | | V | run C, tt, 27 C |
-| detector falling trip less shifter release | 1.6 and 3.6 V, every corner, -40 to 105 C | 0.128 | 0.187 | 0.252 | V | run C, model bench at every corner and temperature (lowest at fast, -40 C) |
-| detector falling trip less shifter release, mismatch | fast, -40 C, 30 samples, mean - 3 sigma | 0.085 | | | V | run E, model bench with 30 mismatch samples (sigma 14 mV) |
+| level shifter release | VCORE at which a held test input reads low, 3.3 V, VCORE falling at 13 mV/us | 0.162 | 0.235 | 0.311 | V | run C, every corner and temperature |
+| detector falling trip less shifter release | 1.6 and 3.6 V, every corner, -40 to 105 C, VCORE falling at 13 mV/us | 0.229 | 0.261 | 0.313 | V | run C (lowest at fast, 27 C) |
+| detector falling trip less shifter release, mismatch | fast, -40 C, 30 samples, mean - 3 sigma | 0.193 | | | V | run E (sigma 13 mV, smallest sample 0.200 V) |
+| VCORE collapse from 0.9 V to 0 in 1 ns | time to vcore_ok low; time to a line's release, 3.3 V | 539; 3031 | 807; 3815 | 1129; 4750 | ns | run C; in run E the release came at least 2.29 times as late as vcore_ok |
 
 Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 2026-12-25 (extracted core). Run C is the model bench of `make records` at every corner and at -40, 27 and 105 C on 2026-12-25 (block benches on the schematic, with the extracted core). Run E is `signoff sim signoff/bantel.toml model --corner fast --at temp=-40 --samples 30` on 2026-12-25 (block benches on the schematic). Run D is the bench runs of `make plots` at tt, 27 C, without mismatch, on 2026-12-25 (extracted core).
 
@@ -146,7 +147,7 @@ tdo stays high until the last change, so the tester can poll it. The tester keep
 2. Send the key and the bypass (or observe) code, and wait for tdo low.
 3. Force VCORE anywhere from 0.9 to 1.32 V. The regulator sinks at most 1 uA from it at 105 C; the pass device's leakage flows the other way (table above).
 4. Return VCORE to 1.30 V, send the key and the normal code, and wait for tdo low.
-5. Release VCORE. The output settles back to 1.2 V.
+5. Wait 6 us after tdo goes low, because the macro sees each line let go up to 5.3 us after the controller drops it, then release VCORE. The output settles back to 1.2 V.
 
 A core reset (por_n) during bypass leaves bypass standing, and so does a pulse of EN low while the tester holds VCORE: the pass device stays off, and the current out of the regulator into the tester after EN returns is held to 1 uA (`bypass_en_pulse`). If the tester lets VCORE go in bypass, VCORE falls, vcore_ok falls before the test inputs let go and resets the controller, and the regulator restarts by itself (`bypass_release_reset`, `bypass_recovery`).
 

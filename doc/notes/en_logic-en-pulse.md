@@ -15,11 +15,14 @@ bypass, although the tester still held VCORE.
 ## Fix
 
 The detector has no enable and reports VCORE alone, and the arming latch is reset by vcore_ok
-alone. While EN is low the shifters read every line as low and the clamp holds the pass gate
-at VIN. When EN returns the lines read high again before bias_ok rises, so the pass device
-stays off. The detector now draws 0.36 to 0.56 uA from VIN also while EN is low.
+alone. While EN is low the amplifier is off and the clamp holds the pass gate at VIN inside
+en_logic. A first cut still gated the level shifters by EN, so every line read low while EN
+was low and the divider closed across the forced VCORE (39 to 63 uA from the tester, found by
+an independent review). The shifters now have no EN input, so the lines and the arming
+latch hold through the pulse, and the divider stays open. The detector and its shifter bias
+leg now draw about 0.6 uA from VIN also while EN is low.
 
 The `bypass` bench drops EN for 5 us while the tester holds 0.9 V, and the `bypass_en_pulse`
 row holds the current out of the regulator into the tester after EN returns to at most 1 uA.
-At tt and at fast, 3.6 V, 105 C it was 0.003 to 0.056 uA (`signoff sim` of the bypass bench,
-extracted core).
+At the slow and fast corners it was at most 0.059 uA (`signoff sim` of the bypass bench at
+both supply and temperature ends, extracted core, 2026-12-25).

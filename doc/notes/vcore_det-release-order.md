@@ -27,13 +27,34 @@ threshold.
 ## Fix
 
 The shifters' cascode gate now sits on the detector's cascode bias (0.87 to 1.47 V over
-corners), so a line lets go at the lv input's own threshold. The input is a long device
-(0.5/2 um) under a weak hv pull-up (0.3/60 um), which puts the release at 0.10 to 0.48 V. The
-pull-down of vcore_ok is driven from the VIN side, so it is low at any VCORE below the trip,
-and the clamp diode was replaced by a bleed of about 1/16 of the reference current to ground
-that holds the sense drain below the cascode bias while VOUT is low.
+corners), so a line lets go at the lv input's own threshold. The pull-down of vcore_ok is
+driven from the VIN side, so it is low at any VCORE below the trip, and the clamp diode was
+replaced by a bleed of about 1/16 of the reference current to ground that holds the sense
+drain below the cascode bias while VOUT is low.
 
-Runs of the detector alone then stopped on timestep failures at the falling trip ("trouble
+A first cut of the shifter (a 0.5/2 um input under a 0.3/60 um pull-up from VIN) put the
+release below the falling trip with at least 0.14 V to spare, but an independent review of the
+changed blocks found three faults in it. The release followed VIN and fell to 0.10 V at ff,
+105 C, 1.6 V, so a low CLAMP line offset to 0.15 V for 500 ns clamped the pass gate while
+regulating. The order held only on slow ramps. With VCORE stepped from 0.9 V to 0 in 1 ns the
+lines read low 26 to 192 ns after the edge and vcore_ok_h fell 451 to 1129 ns after it, and
+a 1 us linear fall reversed the order at every corner. And the shifters were gated by EN, so an
+EN pulse in bypass closed the divider across the forced VCORE (39 to 63 uA).
+
+The shifter now has a weak 0.15/16 um input under a load of 0.3 of the detector's unit,
+mirrored from a bias leg of the detector's own (`shift_bias`), with its own hold capacitor so
+that four drains swinging at once do not kick the reference. The release no longer moves with
+VIN and lies at 0.25 to 0.40 V. The load charges an 8 by 8 um cap_cmim on the drain, so a
+line lets go 1.5 to 4.4 us after a collapse, 2.5 to 5.3 times as late as the detector clears
+vcore_ok (detector and one shifter alone, VCORE stepped from 0.9 V to 0 in 1 ns, ss and ff at
+-40 and 105 C, 1.6 and 3.6 V, schematic). Asserting a line stays fast, because the input
+discharges the capacitor. The shifters have no EN input: ampen, clampon and aton are gated
+by EN inside en_logic, and the divider stays open through an EN pulse in bypass.
+
+A dip of VCORE shorter than the detector's response (about 0.5 to 1.1 us) is filtered by both
+sides, so the macro stays armed through it.
+
+Runs of the detector alone stopped on timestep failures at the falling trip ("trouble
 with node bias_n"), at 3.6 V at the slow corner and in 4 of 30 mismatch samples at fast,
 -40 C. Smaller step limits, a hold capacitor on bias_n and slower inverters each moved the
 failures to other samples without removing them. The cause was the hysteresis source, a
@@ -44,23 +65,18 @@ VIN side and the source is 0.3/8 um, about 0.15 of a unit as before. Over the sa
 (84 decks) and over every corner, temperature end and supply end, at step limits of 200 and
 400 ns, no run failed, and the trips moved by less than 20 mV. The bleed is 0.15/10 um.
 
-A first shifter input of 2/0.5 um under a 0.3/100 um pull-up released at only 5 mV at ff,
-105 C, 1.6 V, so the input's leakage alone nearly held a low line high. The long input and the
-stronger pull-up leave at least 0.10 V of margin there.
+## Figures
 
-The sweep of the schematic (detector and one shifter, VCORE ramped 0 to 1.3 V and back over
-200 us) gives falling trips of 0.45 to 0.67 V and releases of 0.10 to 0.42 V. The lowest
-margin is 0.14 V at ff, -40 C, 3.6 V, and vcore_ok stays low below the trip at every corner.
-Over 30 mismatch samples of the model bench at fast, -40 C (the lowest margin), the margin
-at 1.6 and 3.6 V had a mean of 0.128 V and a sigma of 14 mV, so mean - 3 sigma is 0.085 V,
-and the smallest sample was 0.103 V (`signoff sim` of the model bench, 2026-12-25). The model bench prints
-the same margin as `release_margin_v` at every corner and temperature (the model records),
-and the `bypass_release_reset` row holds the lowest vcore_ok after a release at slow, -40 C,
-3.6 V over 30 mismatch samples.
+The model bench's detector deck (detector and one shifter, schematic, at 3.3 V) gives falling
+trips of 0.433 to 0.646 V and, with VCORE falling at 13 mV/us, releases of 0.162 to 0.311 V.
+The margin at 1.6 and 3.6 V is at least 0.229 V at every corner and temperature (the model
+records). Over 30 mismatch samples at fast, -40 C, the margin had a mean of 0.232 V and a
+sigma of 13 mV, so mean - 3 sigma is 0.193 V, and after a collapse in 1 ns each line let go
+at least 2.29 times as late as vcore_ok fell (`signoff sim` of the model bench with 30
+samples, 2026-12-25).
 
 The `bypass_release` deck starts in bypass from its own operating-point hints (the tester at
 1.30 V, the lines asserted, the arming latch set) and opens the tester at 30 us, so a run
 takes about 30 s. A first cut that solved the bypass point from the regulating hints took
-36 s on one sample's operating point alone and 376 s on that sample in all; the 31 runs of
-the row at slow, -40 C, 3.6 V took 921 s beside each other on 8 cores with the bypass hints.
+36 s on one sample's operating point alone and 376 s on that sample in all.
 

@@ -28,9 +28,9 @@ Made by `make records` (tools/model_records.py) on the real-number model, with t
 | ron_light_low_ohm | 6587.97 |
 | ron_mid_high_ohm | 2282.76 |
 | ron_mid_low_ohm | 381.517 |
-| shifter_release_v | 0.316815 |
-| vcore_ok_fall_v | 0.518549 |
-| vcore_ok_rise_v | 0.647455 |
+| shifter_release_v | 0.235335 |
+| vcore_ok_fall_v | 0.518537 |
+| vcore_ok_rise_v | 0.647465 |
 | vin_high_v | 3.6 |
 | vin_low_v | 1.6 |
 | vref_high_v | 1.00713 |
@@ -38,19 +38,19 @@ Made by `make records` (tools/model_records.py) on the real-number model, with t
 
 ## Detector and level shifters by corner and temperature
 
-The detector's trips and the VCORE at which a level shifter lets go of a held line, at 3.3 V, and the lowest margin of the falling trip over the shifters' release at 1.6 and 3.6 V (release_margin_v), from the model bench at each corner and temperature. A collapse of VCORE must clear vcore_ok before the lines let go, so every margin must be positive.
+The detector's trips and the VCORE at which a level shifter lets go of a held line, at 3.3 V on a ramp of 13 mV/us, and the lowest margin of the falling trip over the shifters' release at 1.6 and 3.6 V (release_margin_v), from the model bench at each corner and temperature. The last two columns are the times from a collapse of VCORE from 0.9 V to 0 in 1 ns to vcore_ok low and to the shifter's release, at 3.3 V. A collapse must clear vcore_ok before the lines let go, so every margin must be positive and every release must come later than vcore_ok.
 
-| run | vcore_ok_rise_v | vcore_ok_fall_v | shifter_release_v | release_margin_v |
-|---|---|---|---|---|
-| fast_temp_-40.0 | 0.5807 | 0.4547 | 0.3139 | 0.1282 |
-| fast_temp_105.0 | 0.5908 | 0.4638 | 0.2130 | 0.2353 |
-| fast_temp_27.0 | 0.5589 | 0.4333 | 0.2707 | 0.1487 |
-| slow_temp_-40.0 | 0.7708 | 0.6457 | 0.4087 | 0.2236 |
-| slow_temp_105.0 | 0.7104 | 0.5737 | 0.3051 | 0.2521 |
-| slow_temp_27.0 | 0.7358 | 0.6047 | 0.3642 | 0.2256 |
-| tt_temp_-40.0 | 0.6793 | 0.5548 | 0.3607 | 0.1811 |
-| tt_temp_105.0 | 0.6440 | 0.5136 | 0.2584 | 0.2392 |
-| tt_temp_27.0 | 0.6475 | 0.5185 | 0.3168 | 0.1873 |
+| run | vcore_ok_rise_v | vcore_ok_fall_v | shifter_release_v | release_margin_v | collapse_vcore_ok_ns | collapse_release_ns |
+|---|---|---|---|---|---|---|
+| fast_temp_-40.0 | 0.5808 | 0.4547 | 0.2068 | 0.2300 | 1129 | 3246 |
+| fast_temp_105.0 | 0.5908 | 0.4638 | 0.1622 | 0.2770 | 539 | 3031 |
+| fast_temp_27.0 | 0.5589 | 0.4333 | 0.1842 | 0.2285 | 674 | 3155 |
+| slow_temp_-40.0 | 0.7708 | 0.6457 | 0.3106 | 0.3128 | 1071 | 4750 |
+| slow_temp_105.0 | 0.7105 | 0.5737 | 0.2581 | 0.2876 | 620 | 4348 |
+| slow_temp_27.0 | 0.7358 | 0.6047 | 0.2856 | 0.2945 | 910 | 4590 |
+| tt_temp_-40.0 | 0.6793 | 0.5548 | 0.2594 | 0.2754 | 1115 | 3933 |
+| tt_temp_105.0 | 0.6440 | 0.5136 | 0.2097 | 0.2777 | 570 | 3637 |
+| tt_temp_27.0 | 0.6475 | 0.5185 | 0.2353 | 0.2607 | 807 | 3815 |
 
 ## VOUT over supply and load
 
