@@ -20,7 +20,8 @@ rl4 lines ref_obs 1k
 xdut vin 0 vout en amp_off clamp div_open ref_obs vcore_ok atest bantel
 
 * core load and tester
-iload vout 0 1m
+* the sink follows tanh below 0.1 V, so VOUT cannot be pulled below ground while the supply ramps
+bload vout 0 i = 1m * tanh(v(vout) / 0.1)
 cload vout 0 {cload}
 rtester atest 0 100meg
 cok vcore_ok 0 20f

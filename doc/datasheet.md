@@ -89,8 +89,8 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | PSRR at 1 kHz | 1 mA, 0 and 100 pF | 48.2 | 51.9 | | dB | run A, `psrr` |
 | PSRR at 100 kHz | 1 mA, 0 and 100 pF | 18.3 | 19.7 | | dB | run A, `psrr` |
 | quiescent current | no load, divider included, tt, 3.3 V | | 89.7 | | uA | run A, `quiescent` |
-| quiescent current | no load, slow 1.6 V -40 C; fast 3.6 V 105 C | 87.5 | | 94.5 | uA | run B, `quiescent` |
-| shutdown current | EN low, no load | 0.024 | 0.153 | 0.249 | uA | run B, `quiescent` (slow 1.6 V -40 C; tt; fast 3.6 V 105 C) |
+| quiescent current | no load, slow 1.6 V -40 C; fast 3.6 V 105 C | 87.6 | | 94.3 | uA | run B, `quiescent` |
+| shutdown current | EN low, no load; the VCORE detector and its shifter bias stay on | 0.24 | 0.39 | 0.66 | uA | run B, `quiescent` (slow 1.6 V -40 C; tt; fast 3.6 V 105 C) |
 | start-up time | EN to within 2 % of final, 10 uA and 5 mA, 0 and 100 pF | 8.2 | 16.6 | 28.1 | us | run A, `startup` |
 | output peak at start-up | EN or VIN ramp (10 us and 1 ms), with the bandgap offset at -+3 sigma | | | 1.235 | V | run A, `startup`, `powerup` |
 | current sunk from a forced VCORE | bypass, 0.9 to 1.32 V, 105 C | 0.046 | | 0.059 | uA | run A, `bypass`, test lines as waveforms |
@@ -102,7 +102,7 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | detector falling trip less shifter release, mismatch | fast, -40 C, 30 samples, mean - 3 sigma | 0.193 | | | V | run E (sigma 13 mV, smallest sample 0.200 V) |
 | VCORE collapse from 0.9 V to 0 in 1 ns | time to vcore_ok low; time to a line's release, 3.3 V | 539; 3031 | 807; 3815 | 1129; 4750 | ns | run C; in run E the release came at least 2.29 times as late as vcore_ok |
 
-Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 2026-12-25 (extracted core). Run C is the model bench of `make records` at every corner and at -40, 27 and 105 C on 2026-12-25 (block benches on the schematic, with the extracted core). Run E is `signoff sim signoff/bantel.toml model --corner fast --at temp=-40 --samples 30` on 2026-12-25 (block benches on the schematic). Run D is the bench runs of `make plots` at tt, 27 C, without mismatch, on 2026-12-25 (extracted core).
+Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 2026-12-25, on the design of commit 8b3ba9d (extracted core). Run C is the model bench of `make records` at every corner and at -40, 27 and 105 C on 2026-12-25 (block benches on the schematic, with the extracted core). Run E is `signoff sim signoff/bantel.toml model --corner fast --at temp=-40 --samples 30` on 2026-12-25 (block benches on the schematic). Run D is the bench runs of `make plots` at tt, 27 C, without mismatch, on 2026-12-25 (extracted core).
 
 ### Controller
 

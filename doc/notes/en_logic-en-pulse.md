@@ -20,7 +20,8 @@ en_logic. A first cut still gated the level shifters by EN, so every line read l
 was low and the divider closed across the forced VCORE (39 to 63 uA from the tester, found by
 an independent review). The shifters now have no EN input, so the lines and the arming
 latch hold through the pulse, and the divider stays open. The detector and its shifter bias
-leg now draw about 0.6 uA from VIN also while EN is low.
+leg now draw 0.24 to 0.66 uA from VIN also while EN is low (the shutdown current of the
+`quiescent` bench at slow, tt and fast).
 
 The `bypass` bench drops EN for 5 us while the tester holds 0.9 V, and the `bypass_en_pulse`
 row holds the current out of the regulator into the tester after EN returns to at most 1 uA.
