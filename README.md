@@ -26,53 +26,57 @@ A current-mode bandgap on an npn13G2 pair sets a reference of about 1.0 V. A sin
 
 ## Results
 
-Figures from `signoff run signoff/bantel.toml` of 2026-12-25 on commit 9dbbd1b (8-core machine, 41 minutes). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics, and the model's rows compare the real-number model with the same whole circuit. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF OPEN with the three planted faults of this configuration caught, and `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the last clean-clone CI run: the drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.96 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
+Figures from `signoff run signoff/bantel.toml` in the clean-clone CI run of 2026-12-25 on commit a94ab6f (8-core machine, 40.9 minutes for the whole `.ci/run`). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics, and the model's rows compare the real-number model with the same whole circuit. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF PASS on every check of this configuration, with the three planted faults caught, and `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run. Two items of the project's own stay on `signoff/pending`, which the tool does not judge: the controller in the bypass benches and the CI time. The drawn core the drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.9 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
+
+Both 3-sigma accuracy rows are measured over all 270 sample runs: at 105 C the dc path now starts from a supply ramp (design note on the dc sweep), and the lowest mean - 3 sigma is 1.1778 V (fast, 105 C) and the highest mean + 3 sigma 1.2255 V (slow, 105 C). The VCORE detector reports VCORE alone, the level shifters let go of a held line below its falling trip and later than it clears vcore_ok, and bypass stands through an EN pulse; the rows `bypass_release_reset` and `bypass_en_pulse` hold these (design notes on the release order and on the EN pulse).
 
 The bypass and VCORE-release benches still play the four test lines as fixed waveforms in the controller's order, 2 us apart. Runs with the controller's standard-cell netlist at transistor level took over 18 minutes each and did not finish, so that item is on the pending list; the controller's sequences are checked on the real-number model by its own bench.
 
-Rows that the run could not measure, or that are unmet, are listed in `signoff/pending` with their best figures. The two 3-sigma accuracy rows have no figure, because 8 of their 270 sample runs, all at 105 C, find no operating point at the start of the dc path; the 262 runs that finished give a lowest mean - 3 sigma of 1.1778 V and a highest mean + 3 sigma of 1.2245 V. The stretch rows gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.53 mV against 3 mV.
+Rows that are unmet are listed in `signoff/pending` with their best figures. The stretch rows are printed and gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.37 mV against 3 mV.
 
-The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after the tester releases VCORE in bypass, the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`), the settled gate while the tester holds VCORE (`bypass_gate_settled`), the model's own output (`model_vout`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record, the model's records and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`, and the macro is described for integration in the datasheet (`doc/datasheet.md`).
+The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after the tester releases VCORE in bypass, the lowest vcore_ok after that release (`bypass_release_reset`, 30 mismatch samples at slow, -40 C, 3.6 V), the current into the tester after an EN pulse in bypass (`bypass_en_pulse`), the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`), the settled gate while the tester holds VCORE (`bypass_gate_settled`), the model's own output (`model_vout`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record, the model's records and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`, and the macro is described for integration in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | output after enable, whole circuit, typical | at least 1.152, at most 1.248 | 1.2001 | V | tt | 1.2001 | 1.2001 | met |
 | output after enable, whole circuit | at least 1.152, at most 1.248 | 1.1911 | V | fast cload=0 iload=5m temp=105 vdd=1.6 | 1.1911 | 1.2084 | met |
-| lowest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| highest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| regulator loop phase margin, 10 uA to 5 mA, 0 to 100 pF | at least 45 | 56.747 | deg | slow cload=100p iload=5m temp=-40 vdd=3.6 | 56.747 | 131.97 | met |
+| lowest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 | 1.1778 | V | fast temp=105, 3sigma of 30 samples | 1.1778 | 1.2208 | met |
+| highest output over VIN 1.6 to 3.6 V and 10 uA to 5 mA, mean -+ 3 sigma | at least 1.152, at most 1.248 | 1.2255 | V | slow temp=105, 3sigma of 30 samples | 1.1826 | 1.2255 | met |
+| regulator loop phase margin, 10 uA to 5 mA, 0 to 100 pF | at least 45 | 56.725 | deg | slow cload=100p iload=5m temp=-40 vdd=3.6 | 56.725 | 131.97 | met |
 | bandgap loop phase margin | at least 45 | 59.72 | deg | slow temp=-40 vdd=1.6 | 59.72 | 76 | met |
-| undershoot, 0.1 to 5 mA in 1 us on 100 pF | at most 150 | 98.802 | mV | slow temp=105 vdd=1.6 | 51.457 | 98.802 | met |
-| enable to within 2 % of the final output | at most 50 | 28.123 | us | slow cload=0 iload=10u temp=105 vdd=1.6 | 8.2243 | 28.123 | met |
+| undershoot, 0.1 to 5 mA in 1 us on 100 pF | at most 150 | 98.853 | mV | slow temp=105 vdd=1.6 | 51.475 | 98.853 | met |
+| enable to within 2 % of the final output | at most 50 | 27.997 | us | slow cload=0 iload=5m temp=105 vdd=1.6 | 8.3216 | 27.997 | met |
 | output after a VIN ramp with EN tied high; bandgap and bias start-up | at least 1.152, at most 1.248 | 1.1923 | V | fast temp=105 tramp=10u vdd=1.6 | 1.1923 | 1.2074 | met |
 | highest voltage across any npn13G2 or lv MOS junction, ramp and steady state | at most 1.5 | 1.235 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1923 | 1.235 | met |
-| PSRR at 1 kHz, 1 mA | at least 40 | 48.236 | dB | slow cload=0 temp=105 vdd=1.6 | 48.236 | 55.14 | met |
-| quiescent current, divider included, no load | at most 120 | 89.674 | uA | tt | 89.674 | 89.674 | met |
-| current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.058587 | uA | fast temp=105 vdd=1.6 | 0.04591 | 0.058587 | met |
+| PSRR at 1 kHz, 1 mA | at least 40 | 48.236 | dB | slow cload=0 temp=105 vdd=1.6 | 48.236 | 55.141 | met |
+| quiescent current, divider included, no load | at most 120 | 89.492 | uA | tt | 89.492 | 89.492 | met |
+| current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.064244 | uA | fast temp=105 vdd=1.6 | 0.052351 | 0.064244 | met |
 | largest difference in VOUT between the real-number model and the transistors | at most 5 | 0.439 | mV | slow temp=105 | 0.336 | 0.439 | met |
 | failed checks of the controller's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| checks that the controller's bench made | at least 1 | 82 |  | tt | 82 | 82 | met |
+| checks that the controller's bench made | at least 1 | 87 |  | tt | 87 | 87 | met |
 | unknown controller outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.3342 | ns | tt | 0.3342 | 0.3342 | met |
 | worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.1099 | ns | tt | 0.1099 | 0.1099 | met |
 | routing and antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| PSRR at 100 kHz, 1 mA | at least 26 | 18.277 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.277 | 22.33 | missed (stretch) |
-| error amplifier offset, sigma | at most 3 | 1.5319 | mV | tt, sigma of 30 samples | 1.5319 | 1.5319 | met (stretch) |
-| highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2266 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.2266 | met |
-| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.3135 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.2182 | 1.3135 | met |
+| PSRR at 100 kHz, 1 mA | at least 26 | 18.28 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.28 | 22.325 | missed (stretch) |
+| error amplifier offset, sigma | at most 3 | 1.3738 | mV | tt, sigma of 30 samples | 1.3738 | 1.3738 | met (stretch) |
+| highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2262 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.2262 | met |
+| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.313 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.313 | met |
 | output after enable with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples) | at least 1.152, at most 1.248 | 1.1668 | V | fast bgos=-4m temp=105 vdd=1.6 | 1.1668 | 1.2327 | met |
 | highest output during a VIN ramp with EN tied high | at most 1.32 | 1.235 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1923 | 1.235 | met |
 | output after a VIN ramp with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples), cold | at least 1.152, at most 1.248 | 1.1692 | V | fast bgos=-4m temp=-40 tramp=10u vdd=1.6 | 1.1692 | 1.2292 | met |
-| largest current out of the regulator into a forced VCORE swept from 0.9 to 1.32 V in bypass, where the pass device is weakest held off (negative where VCORE sinks more than the pass device leaks) | at most 1 | -0.054221 | uA | slow vdd=3.6 | -0.054442 | -0.054221 | met |
+| largest current out of the regulator into a forced VCORE swept from 0.9 to 1.32 V in bypass, where the pass device is weakest held off (negative where VCORE sinks more than the pass device leaks) | at most 1 | -7.7657e-05 | uA | slow vdd=1.6 | -0.00010365 | -7.7657e-05 | met |
 | highest VCORE through bypass entry, exit and release against the tester's 10 ohm source | at most 1.32 | 1.2999 | V | tt temp=-40 vdd=1.6 | 1.2999 | 1.2999 | met |
 | highest voltage across any npn13G2 or lv MOS junction, through start, bypass entry, the forced sweep, exit and release | at most 1.5 | 1.3199 | V | tt temp=-40 vdd=1.6 | 1.3199 | 1.3199 | met |
-| time for VOUT to return within 1.2 V +-4 % after the tester releases VCORE with the test lines held as a stuck controller holds them | at most 50 | 12.399 | us | slow temp=105 vdd=1.6 | 9.4958 | 12.399 | met |
+| time for VOUT to return within 1.2 V +-4 % after the tester releases VCORE with the test lines held as a stuck controller holds them | at most 50 | 24.787 | us | slow temp=-40 vdd=1.6 | 12.026 | 24.787 | met |
+| lowest vcore_ok after the tester releases VCORE with the test lines held as a stuck controller holds them, so the controller is reset before the lines let go | at most 0.1 | -0.029278 | V | slow temp=-40 vdd=3.6 sample 8 | -0.031702 | -0.029278 | met |
+| largest current out of the regulator into a tester holding VCORE at 0.9 V, after EN returns from a 5 us pulse low in bypass (negative where VCORE sinks more than the pass device leaks) | at most 1 | 0.058604 | uA | fast temp=105 vdd=3.6 | 0.00054312 | 0.058604 | met |
 | highest output after a 5 mA to 10 uA load release with a 1 us edge | at most 1.32 | 1.3098 | V | slow cload=0 temp=105 vdd=1.6 | 1.2387 | 1.3098 | met |
-| highest output while VIN steps from 1.6 to 3.6 V and back, each edge 2 V in 5.6 us, on 100 pF | at most 1.32 | 1.2812 | V | slow iload=10u temp=105 | 1.2352 | 1.2812 | met |
-| lowest output after the tester releases VCORE at the end of a bypass exit, into 10 uA and 100 pF | at least 1.05 | 1.1829 | V | fast temp=105 vdd=1.6 | 1.1829 | 1.2034 | met |
-| peak-to-peak pass gate while the tester holds VCORE at 1.30 V with the amplifier on, before bypass entry and after exit | at most 5 | 0.047302 | mV | slow temp=105 vdd=1.6 | 0.0039018 | 0.047302 | met |
+| highest output while VIN steps from 1.6 to 3.6 V and back, each edge 2 V in 5.6 us, on 100 pF | at most 1.32 | 1.2813 | V | slow iload=10u temp=105 | 1.2351 | 1.2813 | met |
+| lowest output after the tester releases VCORE at the end of a bypass exit, into 10 uA and 100 pF | at least 1.05 | 1.1829 | V | fast temp=105 vdd=1.6 | 1.1829 | 1.2033 | met |
+| peak-to-peak pass gate while the tester holds VCORE at 1.30 V with the amplifier on, before bypass entry and after exit | at most 5 | 0.13021 | mV | slow temp=105 vdd=3.6 | 0.018449 | 0.13021 | met |
 | the real-number model's own VOUT at VIN 1.6 and 3.6 V and loads of 10 uA, 1 mA and 5 mA, with its parameters from the block benches | at least 1.152, at most 1.248 | 1.1915 | V | fast temp=105 | 1.1915 | 1.2083 | met |
-| ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.5614 | mV | slow temp=-40 vdd=1.6 | -2.5614 | -1.8009 | met |
+| ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.5607 | mV | slow temp=-40 vdd=1.6 | -2.5607 | -1.8013 | met |
 
 ## Using it
 

@@ -73,17 +73,17 @@ The controller is supplied from VCORE.
 
 ## Electrical characteristics
 
-Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of 2026-12-25 on commit 9dbbd1b (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
+Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of the clean-clone CI run of 2026-12-25 on commit a94ab6f (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | output voltage | after EN, 10 uA and 5 mA, 0 and 100 pF | 1.1911 | 1.2001 | 1.2084 | V | run A, `startup` |
-| output voltage, mismatch | 10 uA to 5 mA, line 1.6 to 3.6 V, mean -+ 3 sigma of 30 samples a corner and temperature | 1.1778 | | 1.2245 | V | run A, `dc`; 8 of 270 runs at 105 C lost, see below |
+| output voltage, mismatch | 10 uA to 5 mA, line 1.6 to 3.6 V, mean -+ 3 sigma of 30 samples a corner and temperature, all 270 runs | 1.1778 | | 1.2255 | V | run A, `dc` (lowest at fast, 105 C; highest at slow, 105 C) |
 | line and load regulation | 1.6 to 3.6 V and 10 uA to 5 mA, tt, 27 C, no mismatch | | 3.8 | | mV | run D, `dc`: the nine grid points span 1.1974 to 1.2012 V |
-| error amplifier offset | sigma of 30 samples, tt | | 1.53 | | mV | run A, `dc` |
+| error amplifier offset | sigma of 30 samples, tt | | 1.37 | | mV | run A, `dc` |
 | phase margin | 10 uA to 5 mA, 0 and 100 pF | 56.7 | | | deg | run A, `ac_loop` (worst at slow, -40 C, 3.6 V, 5 mA, 100 pF) |
 | bandgap loop phase margin | | 59.7 | | | deg | run A, `bg_loop` |
-| undershoot | 0.1 to 5 mA in 1 us, 100 pF | | 61.0 | 98.8 | mV | run A, `load_step` |
+| undershoot | 0.1 to 5 mA in 1 us, 100 pF | 51.5 | | 98.9 | mV | run A, `load_step` |
 | peak after load release | 5 mA to 10 uA in 1 us, 0 and 100 pF | | 1.257 | 1.310 | V | run A, `load_step` |
 | peak during a VIN step | 1.6 to 3.6 V and back, 2 V in 5.6 us, 10 uA and 1 mA, 100 pF | | 1.254 | 1.281 | V | run A, `line_step` |
 | PSRR at 1 kHz | 1 mA, 0 and 100 pF | 48.2 | 51.9 | | dB | run A, `psrr` |
@@ -91,10 +91,13 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | quiescent current | no load, divider included, tt, 3.3 V | | 89.7 | | uA | run A, `quiescent` |
 | quiescent current | no load, slow 1.6 V -40 C; fast 3.6 V 105 C | 87.6 | | 94.3 | uA | run B, `quiescent` |
 | shutdown current | EN low, no load; the VCORE detector and its shifter bias stay on | 0.24 | 0.39 | 0.66 | uA | run B, `quiescent` (slow 1.6 V -40 C; tt; fast 3.6 V 105 C) |
-| start-up time | EN to within 2 % of final, 10 uA and 5 mA, 0 and 100 pF | 8.2 | 16.6 | 28.1 | us | run A, `startup` |
+| start-up time | EN to within 2 % of final, 10 uA and 5 mA, 0 and 100 pF | 8.3 | | 28.0 | us | run A, `startup` |
 | output peak at start-up | EN or VIN ramp (10 us and 1 ms), with the bandgap offset at -+3 sigma | | | 1.235 | V | run A, `startup`, `powerup` |
-| current sunk from a forced VCORE | bypass, 0.9 to 1.32 V, 105 C | 0.046 | | 0.059 | uA | run A, `bypass`, test lines as waveforms |
-| pass device leakage into a forced VCORE | bypass, 0.9 to 1.32 V, every corner and temperature (net of the sunk current; negative where VCORE sinks more) | -0.054 | | 0.007 | uA | run A, `bypass`, test lines as waveforms |
+| current sunk from a forced VCORE | bypass, 0.9 to 1.32 V, 105 C | 0.052 | | 0.064 | uA | run A, `bypass`, test lines as waveforms |
+| pass device leakage into a forced VCORE | bypass, 0.9 to 1.32 V, every corner and temperature (net of the sunk current; negative where VCORE sinks more) | -0.002 | | 0.056 | uA | run A, `bypass`, test lines as waveforms |
+| current into the tester after an EN pulse | bypass, tester at 0.9 V through 10 ohm, EN low for 5 us, every corner and temperature | 0.001 | | 0.059 | uA | run A, `bypass` |
+| lowest vcore_ok after the tester releases VCORE | bypass, lines held high, slow, -40 C, 3.6 V, 30 mismatch samples | -0.032 | | -0.029 | V | run A, `bypass_release` |
+| return after the tester releases VCORE | lines held high, to within 1.2 V -+4 % | 12.0 | | 24.8 | us | run A, `bypass_release` |
 | ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST | -2.56 | -2.16 | -1.80 | mV | run A, `atest` |
 | VCORE detector trip | rising; falling, 3.3 V | 0.65; 0.52 | | | V | run C, model bench block benches, tt, 27 C |
 | level shifter release | VCORE at which a held test input reads low, 3.3 V, VCORE falling at 13 mV/us | 0.162 | 0.235 | 0.311 | V | run C, every corner and temperature |
@@ -112,7 +115,7 @@ Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 202
 | block | 124.4 by 124.4 um, core utilisation 44 % | the same |
 | worst setup or hold slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), 5 % derate, 10 MHz | 0.334 ns and 0.110 ns (hold on tdo); setup on tclk paths 48.3 ns at slow | the same |
 | routing and antenna violations | 0 | the same |
-| self-checking bench around the model | 82 checks, 0 failures | run A, `ctrl_bench` |
+| self-checking bench around the model | 87 checks, 0 failures, with the block figures of tt, 27 C | run A, `ctrl_bench` |
 | unknown outputs after reset | 0 | run A, `ctrl_reset` |
 
 ## Test mode
@@ -182,9 +185,8 @@ The PSRR curve is an ac analysis of the core with the reference's fitted output 
 
 | Item | Limit | Best figure | Why |
 |---|---|---|---|
-| output within 1.2 V -+4 % at 3 sigma under mismatch (low and high rows) | 1.152 to 1.248 V | 1.1778 and 1.2245 V from 262 of 270 sample runs | 8 runs at 105 C find no operating point in ngspice, so the rows have no figure; see the design note on the dc sweep |
 | PSRR at 100 kHz (stretch) | 26 dB | 18.3 dB (slow, -40 C, 1.6 V, 100 pF) | the single-stage loop's gain at 100 kHz |
 | bypass benches with the controller's netlist at transistor level | | | runs did not finish in 30 minutes; the benches play the controller's order as waveforms (design note on the controller at transistor level) |
-| CI time | 25 minutes on 8 cores | see the CI time record | the simulations take about 4 hours of CPU |
+| CI time | 25 minutes on 8 cores | 40.9 minutes (see the CI time record) | the simulations take about 16600 s of CPU |
 
 These items are on the project's pending list (`signoff/pending`).

@@ -1,5 +1,33 @@
 # CI time
 
+## Test mode without races
+
+`.ci/run` on a clean clone of commit a94ab6f, with an empty HOME, on the 8-core machine, 2026-12-25: green in 2455 s (40.9 min), nothing else running on the machine, with `signoff run signoff/ldo_core.toml` SIGNOFF PASS and `signoff run signoff/bantel.toml` SIGNOFF PASS on all of its checks (the two items of the project's own pending list, the controller in the bypass benches and the CI time, are not judged by the tool). A clean-clone run of the commit before it (8b3ba9d, the same netlists and decks except the psrr bench) took 2751 s (45.9 min, with other simulations beside it) and ended SIGNOFF FAIL on bantel: 21 of 24 psrr runs stopped on a timestep failure while the supply ramped, because the bench's ideal 1 mA sink pulled VOUT to -6.4 V before the regulator started. The psrr bench's load now follows tanh below 0.1 V, as in the other benches, which leaves it a plain 1 mA sink at 1.2 V.
+
+Time of each bench in the run of a94ab6f, taken as the time between each run's deck and the last write of its log, one ngspice thread a run:
+
+| Bench | Runs | Time (s) | Longest run (s) |
+|---|---|---|---|
+| dc | 300 | 4520 | 47 |
+| startup | 73 | 3901 | 659 |
+| ac_loop | 120 | 2039 | 66 |
+| powerup | 48 | 1668 | 60 |
+| bypass | 14 | 1036 | 92 |
+| psrr | 24 | 695 | 41 |
+| atest | 12 | 618 | 65 |
+| bypass_release | 42 | 595 | 18 |
+| line_step | 12 | 563 | 124 |
+| load_step | 36 | 538 | 21 |
+| model | 6 | 284 | 58 |
+| ctrl_flow | 1 | 70 | 70 |
+| quiescent | 1 | 39 | 39 |
+| bg_loop | 12 | 22 | 3 |
+| ctrl_reset | 1 | 0 | 0 |
+| ctrl_bench | 1 | 0 | 0 |
+| all | 703 | 16588 | |
+
+The dc bench now walks the 105 C path from a supply ramp, 30 to 47 s a run against about 13 s, so all 270 runs of the 3-sigma rows finish. Two startup runs (fast, -40 C, 1.6 V, 10 uA, 0 and 100 pF) take about 650 s each against under 70 s for every other run of the bench, in both clean-clone runs; their points cluster at the EN edges and at the detector's trip after EN falls, and the cause is not yet found. The 30 samples of `bypass_release_reset` start in bypass from the bypass hints and take about 30 s each. The run misses 25 minutes on 8 cores and 120 minutes of CPU on 2 cores, so `ci_time` stays on the pending list.
+
 ## Model, controller and datasheet
 
 `.ci/run` on a clean clone of commit c3f80f0, with an empty HOME, on the 8-core machine, 2026-12-25: green in 2303 s (38.4 min), with `signoff run signoff/ldo_core.toml` SIGNOFF PASS and `signoff run signoff/bantel.toml` SIGNOFF OPEN (spec 2055 s, the three planted faults 113 s). Two single-thread simulations outside the project ran beside it for the whole run. A second clean-clone run, of commit 3bd8a9a (changed documents and pending text only), was green in 2329 s (38.8 min; spec 2076 s, faults 124 s), again with two outside simulations beside it. The whole `signoff run signoff/bantel.toml` of commit 9dbbd1b on the same machine took 41 minutes (241 minutes of CPU), also beside other work.
