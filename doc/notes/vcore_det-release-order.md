@@ -44,10 +44,9 @@ EN pulse in bypass closed the divider across the forced VCORE (39 to 63 uA).
 The shifter now has a weak 0.15/16 um input under a load of 0.3 of the detector's unit,
 mirrored from a bias leg of the detector's own (`shift_bias`), with its own hold capacitor so
 that four drains swinging at once do not kick the reference. The release no longer moves with
-VIN and lies at 0.25 to 0.40 V. The load charges an 8 by 8 um cap_cmim on the drain, so a
-line lets go 1.5 to 4.4 us after a collapse, 2.5 to 5.3 times as late as the detector clears
-vcore_ok (detector and one shifter alone, VCORE stepped from 0.9 V to 0 in 1 ns, ss and ff at
--40 and 105 C, 1.6 and 3.6 V, schematic). Asserting a line stays fast, because the input
+VIN and lies at 0.25 to 0.40 V. The load charges an 8 by 8 um cap_cmim on the drain, so at
+3.3 V a line lets go 3.0 to 4.8 us after VCORE collapses from 0.9 V to 0 in 1 ns, 2.9 to 7.0
+times as late as the detector clears vcore_ok (model records, every corner and temperature). Asserting a line stays fast, because the input
 discharges the capacitor. The shifters have no EN input: ampen, clampon and aton are gated
 by EN inside en_logic, and the divider stays open through an EN pulse in bypass.
 
