@@ -51,7 +51,7 @@ discharges the capacitor. The shifters have no EN input: ampen, clampon and aton
 by EN inside en_logic, and the divider stays open through an EN pulse in bypass.
 
 The weak input first lifted its own drain to about 9 V when a line rose in 1 ns. The
-long channel's charge is drawn from that small node, and with an 8 mV/ns edge the bypass bench
+long channel's charge is drawn from that small node, and with its 10 ns line edges the bypass bench
 reported 6.1 V across the lv device at the slow corner. A 5 by 5 um cap_cmim on the node now
 holds it below 1.2 V at every corner (1 ns edges through 1 kohm), and `bypass_stress` reads
 1.32 V.
