@@ -14,7 +14,7 @@ all: build
 
 CORE_NETLISTS := spice/ldo_core.spice spice/error_amp.spice spice/power_stage.spice
 
-build: build/stress/bantel.inc layout build/extracted/ldo_core_merged.spice
+build: build/stress/bantel.inc layout build/extracted/ldo_core_merged.spice build/ctrl/ctrl_cosim.vvp
 
 layout: build/gds/ldo_core.gds
 
@@ -44,13 +44,34 @@ build/stress/bantel.inc: tools/stress_probes.py $(NETLISTS)
 	$(PYTHON) tools/stress_probes.py --top bantel --instance xdut --nets "$(TOP_NETS)" \
 		--output $@ $(NETLISTS)
 
-# the test-mode controller in the kit's standard cells at transistor level, for bypass runs
-# with the real logic (not yet in the sign-off benches, see signoff/pending)
-build/ctrl/bantel_ctrl.spice: rtl/bantel_ctrl.sv tools/ctrl_synth.tcl tools/ctrl_spice.py
-	mkdir -p $(dir $@)
-	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/ctrl/synth.log -c tools/ctrl_synth.tcl
-	$(PYTHON) tools/ctrl_spice.py build/ctrl/bantel_ctrl.json \
-		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+# the test-mode controller as the stock flow's synthesis maps it onto the kit's standard cells
+FLOW_HOME ?= /opt/orfs/flow
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL_FLOW := $(abspath build/ctrl/flow)
+CTRL_SYNTH := $(CTRL_FLOW)/results/ihp-sg13g2/bantel_ctrl/base/1_2_yosys.v
+$(CTRL_SYNTH): rtl/bantel_ctrl.sv flow/config.mk flow/bantel_ctrl.sdc
+	rm -rf $(CTRL_FLOW)
+	mkdir -p $(CTRL_FLOW)/home
+	HOME=$(CTRL_FLOW)/home $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+		WORK_HOME=$(CTRL_FLOW) FLOW_VARIANT=base synth > build/ctrl/synth.log 2>&1 \
+		|| { tail -n 30 build/ctrl/synth.log; exit 1; }
+
+build/ctrl/bantel_ctrl.v: $(CTRL_SYNTH)
+	cp $< $@
+
+build/ctrl/bantel_ctrl.json: build/ctrl/bantel_ctrl.v tools/ctrl_synth.tcl
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/ctrl/json.log -c tools/ctrl_synth.tcl
+
+# the gate-level netlist in Icarus for the bypass benches' d_cosim instance; iverilog's notes on the
+# cells' timing checks go to a log
+build/ctrl/ctrl_cosim.vvp: build/ctrl/bantel_ctrl.v benches/ctrl_cosim.v
+	iverilog -s ctrl_cosim -o $@ benches/ctrl_cosim.v build/ctrl/bantel_ctrl.v \
+		$(STDCELLS)/verilog/sg13g2_stdcell.v $(STDCELLS)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog.log \
+		|| { cat build/ctrl/iverilog.log; exit 1; }
+
+# the same netlist at transistor level, for runs by hand (doc/runs/controller-transistor-level.md)
+build/ctrl/bantel_ctrl.spice: build/ctrl/bantel_ctrl.json tools/ctrl_spice.py
+	$(PYTHON) tools/ctrl_spice.py build/ctrl/bantel_ctrl.json $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
 # the benches' operating-point hints, regulating and in bypass, from settled runs at tt; committed
 hints: build/extracted/ldo_core_merged.spice build/stress/bantel.inc

@@ -40,21 +40,20 @@ iinject 0 fb_divider dc 0 ac 0
 bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
 cload vout 0 {cload}
 
-* operating-point hints
-* The reference has a zero-current state, so the running state is suggested here.
-* The hints only seed the first iteration.
-.nodeset v(vout)=1.2 v(vref)=1.0083 v(xbg.vraw)=1.0083 v(xbg.pg)={vdd-1.0}
-+ v(xbg.na)=0.65 v(xbg.nb)=0.65 v(xbg.nb2)=0.5 v(xbg.tail)=0.5
-+ v(xbg.d1)=0.8 v(xbg.d2)=0.8 v(xbg.l1)={vdd-0.6} v(xbg.l2)={vdd-0.6}
-+ v(xbg.nbias)=0.6 v(xbg.nsink)=0.6 v(xbg.vc)=1.4 v(kick)=0
-+ v(xbias.pgb)={vdd-0.85} v(xbias.ng)=0.55 v(ibias)=0.65 v(xbias.sx)=0 v(bias_ok)={vdd}
-+ v(fb_amp)=1.0083 v(fb_divider)=1.0083 v(xcore.gate)={vdd-0.6} v(xcore.xamp_mirror)={vdd-0.6}
-+ v(xcore.xamp_tail)=0.38 v(xcore.irep)=0.62
+* operating-point hints of the whole regulator at 3.3 V and 1 mA, by temperature, renamed for
+* this bench; the nets near VIN follow {vdd}
+.include benches/hints_loop.inc
 
 * vntol stays at its default here: with 1e-7 the operating point's transient fallback at slow,
-* 1.6 V, -40 C ran for more than 15 minutes, and with 1e-6 it takes under 2
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6 itl1=1000
+* 1.6 V, -40 C ran for more than 15 minutes, and with 1e-6 it takes under 2.
+* itl1 stays at its default too. Newton converges from the hints within 40 iterations or not at
+* all (at 105 C not even from a converged solution), and 1000 failed iterations cost 10 s.
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6
 .control
+* the hints are parsed again at the run's own temperature
+alterparam hint_temp = $temp
+reset
+
 * one frequency column and a header in every data file
 set wr_singlescale
 set wr_vecnames
@@ -68,24 +67,25 @@ let second = vector(7)
 * the end of a transient from zero with the supplies ramped over 20 us, as the circuit itself
 * starts, which need not be settled.
 optran 1 1 1 20n 60u 20u
-op
-let first[0] = v(vout)
-let first[1] = v(xcore.gate)
-let first[2] = v(fb_divider)
-let first[3] = v(vref)
-let first[4] = v(ibias)
-let first[5] = v(xcore.irep)
-let first[6] = v(xcore.xamp_tail)
-let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3) and (v(vref) gt 0.9) and (v(vref) lt 1.1)
 
-* The same point is then held for 10 us in a transient. The point is settled where every node
-* below moves by less than 0.1 mV over the last 4 us and ends within 0.5 mV of the point.
+* The point is held for 10 us in a transient, whose first sample is the operating point itself,
+* so no separate op is run. The point is settled where every node below moves by less than
+* 0.1 mV over the last 4 us and ends within 0.5 mV of the point.
 * Even at Newton solutions the transient comes to rest 0.12 to 0.14 mV away at some cold
 * conditions (vref and VOUT, while the bandgap's mirror gate moves 20 uV), so 0.1 mV would
 * refuse good points. An unsettled snapshot from the fallback was 2.9 mV away.
-tran 20n 10u
+* The hold's steps may grow to 200 ns, because the check looks for drift and not for ringing.
+tran 20n 10u 0 200n
 let end = length(time) - 1
 let late = time ge 6u
+let first[0] = v(vout)[0]
+let first[1] = v(xcore.gate)[0]
+let first[2] = v(fb_divider)[0]
+let first[3] = v(vref)[0]
+let first[4] = v(ibias)[0]
+let first[5] = v(xcore.irep)[0]
+let first[6] = v(xcore.xamp_tail)[0]
+let regulating = (first[0] gt 1.1) and (first[0] lt 1.3) and (first[3] gt 0.9) and (first[3] lt 1.1)
 let second[0] = v(vout)[end]
 let second[1] = v(xcore.gate)[end]
 let second[2] = v(fb_divider)[end]

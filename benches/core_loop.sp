@@ -52,40 +52,44 @@ iinject 0 fb_divider dc 0 ac 0
 bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
 cload vout 0 {cload}
 
-* operating-point hints
-.nodeset v(vout)=1.2 v(vref)=1.0068 v(vraw)=1.0068 v(ibias)=0.69
-+ v(fb_amp)=1.0068 v(fb_divider)=1.0068 v(xcore.gate)={vdd-0.6} v(xcore.xamp_mirror)={vdd-0.6}
-+ v(xcore.xamp_tail)=0.38 v(xcore.irep)=0.62
+* operating-point hints of the core at 3.3 V and 1 mA, by temperature; the nets near VIN
+* follow {vdd}
+.include benches/hints_core.inc
 
 * vntol stays at 1e-6, as in the whole regulator's loop testbench, to keep the transient
 * fallback of the operating point short
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6 itl1=1000
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-6
 .control
+* the hints are parsed again at the run's own temperature
+alterparam hint_temp = $temp
+reset
+
 let tv = 0
 let regulating = 0
 let first = vector(7)
 let second = vector(7)
 
 * operating point
-* Newton iteration with gmin and source stepping first, then the end of a transient from
-* zero with the supply ramped over 20 us, which need not be settled.
-optran 0 1 1 20n 60u 20u
-op
-let first[0] = v(vout)
-let first[1] = v(xcore.gate)
-let first[2] = v(fb_divider)
-let first[3] = v(vref)
-let first[4] = v(ibias)
-let first[5] = v(xcore.irep)
-let first[6] = v(xcore.xamp_tail)
-let regulating = (v(vout) gt 1.1) and (v(vout) lt 1.3)
+* Newton from the hints, then gmin and source stepping, then the end of a transient from zero
+* with the supply ramped over 20 us, which need not be settled.
+optran 1 1 1 20n 60u 20u
 
 * settling check
-* The point is held for 10 us. It is settled where every node below ends within 0.5 mV of
-* the point and moves by less than 0.1 mV over the last 4 us, and only then is a margin printed.
-tran 20n 10u
+* The point is held for 10 us, from the transient's own operating point at its first sample. It
+* is settled where every node below ends within 0.5 mV of the point and moves by less than
+* 0.1 mV over the last 4 us, and only then is a margin printed.
+* The hold's steps may grow to 200 ns, because the check looks for drift and not for ringing.
+tran 20n 10u 0 200n
 let end = length(time) - 1
 let late = time ge 6u
+let first[0] = v(vout)[0]
+let first[1] = v(xcore.gate)[0]
+let first[2] = v(fb_divider)[0]
+let first[3] = v(vref)[0]
+let first[4] = v(ibias)[0]
+let first[5] = v(xcore.irep)[0]
+let first[6] = v(xcore.xamp_tail)[0]
+let regulating = (first[0] gt 1.1) and (first[0] lt 1.3)
 let second[0] = v(vout)[end]
 let second[1] = v(xcore.gate)[end]
 let second[2] = v(fb_divider)[end]

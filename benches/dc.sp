@@ -9,9 +9,8 @@ Bantel static accuracy over line and load
 * DC value within the plateau.
 vsweep sweep 0 dc 0 pwl(0 0 100u 0 150u 1 250u 1 300u 2 400u 2 450u 3 550u 3 600u 4 700u 4 750u 5
 + 850u 5 900u 6 1000u 6 1050u 7 1150u 7 1200u 8 1300u 8 1350u 9 1450u 9 1500u 10 1600u 10 1650u 11)
-* supply, ramped from 0 V at 105 C only
-.param supply_start=3.3
-vsup_base sup_base 0 dc 3.3 pwl(0 {supply_start} 20u 3.3)
+* supply
+vsup_base sup_base 0 dc 3.3
 bsup sup sup_base v = pwl(v(sweep), 0,0, 1,0, 2,0.3, 3,0.3, 4,0.3, 5,-0.9, 6,-0.9, 7,-0.9, 8,-1.7, 9,-1.7, 10,-1.7, 11,0)
 rsup sup vin 0.5
 ren vin en 1k
@@ -33,17 +32,13 @@ rtester atest 0 100meg
 .control
 * the hints are parsed again at the run's own temperature
 alterparam hint_temp = $temp
-
-* At 105 C Newton fails from the hints in some samples, so there the transient starts at 0 V
-* and the chip starts up within the first 100 us hold, before the path moves.
-if $temp gt 66
-  alterparam supply_start = 0
-end
 reset
 
-* Newton and the gmin and source steps only: a failed operating point voids the run at once
-* instead of ending in the transient fallback.
-optran 1 1 1 0 10u 0
+* Newton from the hints, then the gmin and source steps. A few hot samples fail all three, and
+* for those the operating point is the end of a 100 us transient with the supplies ramped over
+* 20 us, as the chip itself starts. The path holds its first point for 250 us before any figure,
+* and the return test below refuses a start that was not settled.
+optran 1 1 1 20n 100u 20u
 let settled = 0
 let last = 0
 

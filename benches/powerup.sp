@@ -32,7 +32,15 @@ if bgoffset <> 0
   alter @n.xdut.xbg.xm1.nsg13_lv_nmos[delvto] = $&bgoffset
 end
 let tstop = tramp + 100u
-tran 20n $&tstop 0 200n
+
+* step limit, 200 steps over a slow ramp and 200 ns on a fast one
+* The start-up edges within the ramp shrink the steps by themselves, so a 1 ms ramp needs no
+* 200 ns limit. The limit also leaves points inside the final average's 10 us window.
+let tmax = tramp / 200
+if tmax lt 200n
+  let tmax = 200n
+end
+tran 20n $&tstop 0 $&tmax
 let tend = tstop - 10u
 if time[length(time) - 1] ge (tstop - 0.1u)
   meas tran vfinal avg v(vout) from=$&tend to=$&tstop

@@ -28,11 +28,17 @@ cok vcore_ok 0 20f
 
 .save v(vout) v(en)
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
+
+* pivot threshold
+* With Sparse's default of 1e-3, the order that the fallback operating point chose at ff,
+* -40 C, 1.6 V, 10 uA filled the matrix forty-fold, and those runs took ten times as long.
+.option pivrel=1e-2
 .control
 * a deliberate offset on one input of the bandgap amplifier, for the offset rows
 if bgoffset <> 0
   alter @n.xdut.xbg.xm1.nsg13_lv_nmos[delvto] = $&bgoffset
 end
+
 * the steps shrink by themselves at every edge, so a 200 ns limit only sets the plateaus
 tran 20n 100u 0 200n
 if time[length(time) - 1] ge 99.9u

@@ -1,7 +1,7 @@
 current_design bantel_ctrl
 
-set period 100.0
-create_clock -name tclk -period $period [get_ports tclk]
+set clk_period 100.0
+create_clock -name tclk -period $clk_period [get_ports tclk]
 set_clock_uncertainty -setup 0.2 [get_clocks tclk]
 set_clock_uncertainty -hold 0.05 [get_clocks tclk]
 
@@ -15,7 +15,7 @@ set_timing_derate -late 1.05
 # tester budgets, half a period each way
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival tclk]
-set budget [expr {0.5 * $period}]
+set budget [expr {0.5 * $clk_period}]
 set_input_delay {*}$outside -max $budget [get_ports {tsel tdi}]
 set_input_delay {*}$outside -min 5.0 [get_ports {tsel tdi}]
 set_output_delay {*}$outside -max $budget [all_outputs]

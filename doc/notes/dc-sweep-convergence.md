@@ -113,3 +113,9 @@ All eight lost samples finish on the ramp, with outputs from 1.18839 to 1.21421 
 | fast, 30 | 45.0 | 1.05798 | 1.18839 | 1.19323 |
 
 A run at 105 C now takes 31 to 48 s of CPU against 13 to 14 s where the `.dc` path converged, so the 90 runs at 105 C cost about half an hour of CPU more. The model bench reads its six points from the same path, and at tt it agrees with the transistors within 0.352 mV at -40 C and 0.407 mV at 105 C (`signoff sim signoff/bantel.toml model --corner tt`, extracted core). The 3-sigma rows stay on the pending list until a sign-off run over all 270 runs gives their figures.
+
+## Hot samples from Newton again
+
+After the VCORE detector and the level shifters were reworked for the test mode (no enable on the detector, shifters on the detector's cascode bias), the 105 C runs were tried again from the 105 C hints with Newton, then the gmin and source steps, and the same transient path as the colder runs. `signoff sim signoff/bantel.toml dc --corner C --at temp=105` (extracted core, the other blocks from their schematics, 30 samples at each of tt, slow and fast) finished 89 of the 90 runs that way. The one left, tt sample 14, failed every step at the first point. For that case the operating point is now ngspice's transient fallback, a 100 us transient with the supplies ramped over 20 us, which is the start-up that the previous bench made in every hot run. The path then holds the first point for 250 us before any figure, and the return test refuses a start that was not settled.
+
+Against the clean-clone CI run of a94ab6f, whose hot runs all started from the supply ramp, every output of the 90 hot runs agrees within 60 uV and every offset within 0.026 mV. The largest differences are tt samples 11 (Newton start, offset 0.0257 mV, lowest output 30 uV) and 14 (fallback, highest output 60 uV); fast and slow agree within 10 uV and 0.24 uV. A hot run takes about 9 s of CPU against 31 to 48 s, and the fallback about 60 s.
