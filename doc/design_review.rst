@@ -15,9 +15,11 @@ changed design (release assist, pass current floor, Miller resistor, output
 capacitor, cascoded bandgap and the loop-break ports), made with only the
 specification and the changed netlists as its input. Findings 32 to 37 come from a
 review of the model, the controller and the drawn core, run again on a clean clone
-with the sign-off's own decks. Findings from 38 on come from an independent review
+with the sign-off's own decks. Findings 38 to 40 come from an independent review
 of the changed detector, level shifters and enable logic, made with only the
-specification and the changed netlists as its input.
+specification and the changed netlists as its input. Findings 41 and 42 were found
+while the bypass benches were moved onto the controller's netlist and the sign-off's
+simulations were cut.
 
 Findings on the plan
 --------------------
@@ -385,24 +387,32 @@ Findings on the model, controller and drawn core
        point at the first point of the ``.dc`` path, so both 3-sigma rows
        had no figure.
      - high
-     - At 105 C the path starts from a supply ramp and is walked as the
-       transient that the colder runs use. Two samples run both ways agree
-       within 1 uV.
+     - The path is walked as a transient at every temperature. At 105 C it
+       first started from a supply ramp; after the detector's rework 89 of
+       the 90 hot runs start by Newton from the 105 C hints, and the one
+       left starts from ngspice's transient fallback, within 60 uV of the
+       ramped start (design note on the dc sweep).
      - ``vout_low_3sigma``, ``vout_high_3sigma``
    * - 36
      - A bypass run with the controller's standard cells at transistor level
        takes about 2000 s, so the bypass benches still play the lines as
        waveforms.
      - medium
-     - Open: the gate-level netlist is to run in Icarus through d_cosim.
-     - ``controller_in_bypass`` on the pending list
+     - The stock flow's synthesis of the controller runs in Icarus through
+       d_cosim, with bridges at half of VCORE, and the tester follows the
+       datasheet's steps. One bypass run with the cells at transistor level
+       is kept as a record.
+     - ``bypass`` and ``atest`` rows at every corner; the record of the
+       controller at transistor level
    * - 37
      - The simulations of ``.ci/run`` take about 16,200 s of CPU, over
        120 minutes on a 2-core machine.
      - medium
-     - Open: operating points from complete hints and step limits set by
-       the waveforms.
-     - ``ci_time`` on the pending list
+     - Operating points from complete hints by temperature, step limits set
+       by the waveforms, and a pivot threshold in the start-up bench (design
+       note on the start-up bench's matrix order).
+     - the CI time record; ``ci_time`` on the pending list while it is
+       missed
 
 Findings on the changed detector, shifters and enable logic
 -----------------------------------------------------------
@@ -459,3 +469,35 @@ bypass (pulses of 50 ns to 30 us); and a net current from a forced VCORE of unde
        it (9 V on a bare node) below 1.2 V.
      - the model records' release column; ``bypass_stress``
 
+Findings on the CI time
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The error amplifier's off-state keeper is three hv PMOS in series,
+       so with EN high its two inner nodes float. A line-step run started
+       from the regulating point at 3.3 V with VIN walked down to 1.6 V left
+       the inner node at -0.82 V against 1.68 V after a start-up at 1.6 V,
+       and read a peak up to 4.95 mV higher (worst 1.2821 against 1.2813 V,
+       against 1.32 V).
+     - low
+     - Open: one keeper device of the same total length in the drawn core.
+       The line-step bench keeps its start-up at 1.6 V.
+     - ``line_step_peak``; ``error_amp_keeper_nodes`` on the pending list
+   * - 42
+     - The controller's SDC set its period through a Tcl variable, which
+       the flow's own parser of the clock period does not read, so ABC was
+       given no delay target.
+     - low
+     - The SDC names the period ``clk_period``, which the flow reads. The
+       flow's worst slacks are unchanged (0.334 ns at slow and 0.110 ns
+       at fast) and it routes without violations.
+     - ``controller_slack_slow``, ``controller_slack_fast``, ``controller_route``

@@ -26,15 +26,13 @@ A current-mode bandgap on an npn13G2 pair sets a reference of about 1.0 V. A sin
 
 ## Results
 
-Figures from `signoff run signoff/bantel.toml` in the clean-clone CI run of 2026-12-25 on commit a94ab6f (8-core machine, 40.9 minutes for the whole `.ci/run`). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics, and the model's rows compare the real-number model with the same whole circuit. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF PASS on every check of this configuration, with the three planted faults caught, and `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run. Two items of the project's own stay on `signoff/pending`, which the tool does not judge: the controller in the bypass benches and the CI time. The drawn core the drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.9 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
+Figures from `signoff run signoff/bantel.toml` in the clean-clone CI run of 2026-12-26 on commit ed28930 (8-core machine, with the project's `../shared` beside the clone, 38.3 minutes for the whole `.ci/run`). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics, and the model's rows compare the real-number model with the same whole circuit. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF PASS on every check of this configuration, with the lock compared and the three planted faults caught, and `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run. The drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.9 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
 
-Both 3-sigma accuracy rows are measured over all 270 sample runs: at 105 C the dc path now starts from a supply ramp (design note on the dc sweep), and the lowest mean - 3 sigma is 1.1778 V (fast, 105 C) and the highest mean + 3 sigma 1.2255 V (slow, 105 C). The VCORE detector reports VCORE alone, the level shifters let go of a held line below its falling trip and later than it clears vcore_ok, and bypass stands through an EN pulse; the rows `bypass_release_reset` and `bypass_en_pulse` hold these (design notes on the release order and on the EN pulse).
+Both 3-sigma accuracy rows are measured over all 270 sample runs; the lowest mean - 3 sigma is 1.1778 V (fast, 105 C) and the highest mean + 3 sigma 1.2255 V (slow, 105 C). The bypass and reference-observe benches run the controller itself: the stock flow's synthesis of `bantel_ctrl` in the kit's standard cells, simulated in Icarus through ngspice's d_cosim, with the tester following the datasheet's steps (design note on the controller at transistor level). The VCORE-release bench keeps the lines stuck high, as a controller that failed to reset would hold them.
 
-The bypass and VCORE-release benches still play the four test lines as fixed waveforms in the controller's order, 2 us apart. Runs with the controller's standard-cell netlist at transistor level took over 18 minutes each and did not finish, so that item is on the pending list; the controller's sequences are checked on the real-number model by its own bench.
+Two items of the project's own stay on `signoff/pending`, which the tool does not judge. The CI time is missed: the run took 38.3 minutes against 25 (CI time record). The error amplifier's off-state keeper leaves two floating nodes whose charge moves the line-step peak by up to 5 mV with the supply's history, inside its limit (design review, finding 41). The stretch rows are printed and gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.37 mV against 3 mV.
 
-Rows that are unmet are listed in `signoff/pending` with their best figures. The stretch rows are printed and gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.37 mV against 3 mV.
-
-The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after the tester releases VCORE in bypass, the lowest vcore_ok after that release (`bypass_release_reset`, 30 mismatch samples at slow, -40 C, 3.6 V), the current into the tester after an EN pulse in bypass (`bypass_en_pulse`), the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`), the settled gate while the tester holds VCORE (`bypass_gate_settled`), the model's own output (`model_vout`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record, the model's records and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`, and the macro is described for integration in the datasheet (`doc/datasheet.md`).
+The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after the tester releases VCORE in bypass, the lowest vcore_ok after that release (`bypass_release_reset`, 30 mismatch samples at slow, -40 C, 3.6 V), the current into the tester after an EN pulse in bypass (`bypass_en_pulse`), the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`), the settled gate while the tester holds VCORE (`bypass_gate_settled`), the model's own output (`model_vout`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record, the model's records, the controller at transistor level and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`, and the macro is described for integration in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,9 +46,9 @@ The rows down to the error amplifier's offset sigma are the specification's lock
 | enable to within 2 % of the final output | at most 50 | 27.997 | us | slow cload=0 iload=5m temp=105 vdd=1.6 | 8.3216 | 27.997 | met |
 | output after a VIN ramp with EN tied high; bandgap and bias start-up | at least 1.152, at most 1.248 | 1.1923 | V | fast temp=105 tramp=10u vdd=1.6 | 1.1923 | 1.2074 | met |
 | highest voltage across any npn13G2 or lv MOS junction, ramp and steady state | at most 1.5 | 1.235 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1923 | 1.235 | met |
-| PSRR at 1 kHz, 1 mA | at least 40 | 48.236 | dB | slow cload=0 temp=105 vdd=1.6 | 48.236 | 55.141 | met |
+| PSRR at 1 kHz, 1 mA | at least 40 | 48.176 | dB | slow cload=0 temp=105 vdd=1.6 | 48.176 | 55.136 | met |
 | quiescent current, divider included, no load | at most 120 | 89.492 | uA | tt | 89.492 | 89.492 | met |
-| current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.064244 | uA | fast temp=105 vdd=1.6 | 0.052351 | 0.064244 | met |
+| current sunk from a forced VCORE of 0.9 to 1.32 V into the regulator in bypass (net; negative where the pass device's leakage flows out) | at most 1 | 0.064229 | uA | fast temp=105 vdd=1.6 | 0.052334 | 0.064229 | met |
 | largest difference in VOUT between the real-number model and the transistors | at most 5 | 0.439 | mV | slow temp=105 | 0.336 | 0.439 | met |
 | failed checks of the controller's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | checks that the controller's bench made | at least 1 | 87 |  | tt | 87 | 87 | met |
@@ -58,25 +56,25 @@ The rows down to the error amplifier's offset sigma are the specification's lock
 | worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.3342 | ns | tt | 0.3342 | 0.3342 | met |
 | worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.1099 | ns | tt | 0.1099 | 0.1099 | met |
 | routing and antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| PSRR at 100 kHz, 1 mA | at least 26 | 18.28 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.28 | 22.325 | missed (stretch) |
+| PSRR at 100 kHz, 1 mA | at least 26 | 18.278 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.278 | 22.326 | missed (stretch) |
 | error amplifier offset, sigma | at most 3 | 1.3738 | mV | tt, sigma of 30 samples | 1.3738 | 1.3738 | met (stretch) |
 | highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2262 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.2262 | met |
-| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.313 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.313 | met |
+| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.313 | V | fast cload=0 iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.313 | met |
 | output after enable with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples) | at least 1.152, at most 1.248 | 1.1668 | V | fast bgos=-4m temp=105 vdd=1.6 | 1.1668 | 1.2327 | met |
 | highest output during a VIN ramp with EN tied high | at most 1.32 | 1.235 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1923 | 1.235 | met |
 | output after a VIN ramp with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples), cold | at least 1.152, at most 1.248 | 1.1692 | V | fast bgos=-4m temp=-40 tramp=10u vdd=1.6 | 1.1692 | 1.2292 | met |
-| largest current out of the regulator into a forced VCORE swept from 0.9 to 1.32 V in bypass, where the pass device is weakest held off (negative where VCORE sinks more than the pass device leaks) | at most 1 | -7.7657e-05 | uA | slow vdd=1.6 | -0.00010365 | -7.7657e-05 | met |
-| highest VCORE through bypass entry, exit and release against the tester's 10 ohm source | at most 1.32 | 1.2999 | V | tt temp=-40 vdd=1.6 | 1.2999 | 1.2999 | met |
+| largest current out of the regulator into a forced VCORE swept from 0.9 to 1.32 V in bypass, where the pass device is weakest held off (negative where VCORE sinks more than the pass device leaks) | at most 1 | -0.00014338 | uA | slow vdd=3.6 | -0.00019544 | -0.00014338 | met |
+| highest VCORE through bypass entry, exit and release against the tester's 10 ohm source | at most 1.32 | 1.2999 | V | slow temp=-40 vdd=1.6 | 1.2999 | 1.2999 | met |
 | highest voltage across any npn13G2 or lv MOS junction, through start, bypass entry, the forced sweep, exit and release | at most 1.5 | 1.3199 | V | tt temp=-40 vdd=1.6 | 1.3199 | 1.3199 | met |
 | time for VOUT to return within 1.2 V +-4 % after the tester releases VCORE with the test lines held as a stuck controller holds them | at most 50 | 24.787 | us | slow temp=-40 vdd=1.6 | 12.026 | 24.787 | met |
 | lowest vcore_ok after the tester releases VCORE with the test lines held as a stuck controller holds them, so the controller is reset before the lines let go | at most 0.1 | -0.029278 | V | slow temp=-40 vdd=3.6 sample 8 | -0.031702 | -0.029278 | met |
-| largest current out of the regulator into a tester holding VCORE at 0.9 V, after EN returns from a 5 us pulse low in bypass (negative where VCORE sinks more than the pass device leaks) | at most 1 | 0.058604 | uA | fast temp=105 vdd=3.6 | 0.00054312 | 0.058604 | met |
+| largest current out of the regulator into a tester holding VCORE at 0.9 V, after EN returns from a 5 us pulse low in bypass (negative where VCORE sinks more than the pass device leaks) | at most 1 | 0.05737 | uA | fast temp=105 vdd=3.6 | 0.00017632 | 0.05737 | met |
 | highest output after a 5 mA to 10 uA load release with a 1 us edge | at most 1.32 | 1.3098 | V | slow cload=0 temp=105 vdd=1.6 | 1.2387 | 1.3098 | met |
 | highest output while VIN steps from 1.6 to 3.6 V and back, each edge 2 V in 5.6 us, on 100 pF | at most 1.32 | 1.2813 | V | slow iload=10u temp=105 | 1.2351 | 1.2813 | met |
-| lowest output after the tester releases VCORE at the end of a bypass exit, into 10 uA and 100 pF | at least 1.05 | 1.1829 | V | fast temp=105 vdd=1.6 | 1.1829 | 1.2033 | met |
-| peak-to-peak pass gate while the tester holds VCORE at 1.30 V with the amplifier on, before bypass entry and after exit | at most 5 | 0.13021 | mV | slow temp=105 vdd=3.6 | 0.018449 | 0.13021 | met |
+| lowest output after the tester releases VCORE at the end of a bypass exit, into 10 uA and 100 pF | at least 1.05 | 1.1829 | V | fast temp=105 vdd=1.6 | 1.1829 | 1.2032 | met |
+| peak-to-peak pass gate while the tester holds VCORE at 1.30 V with the amplifier on, before bypass entry and after exit | at most 5 | 0.13686 | mV | slow temp=105 vdd=3.6 | 0.019919 | 0.13686 | met |
 | the real-number model's own VOUT at VIN 1.6 and 3.6 V and loads of 10 uA, 1 mA and 5 mA, with its parameters from the block benches | at least 1.152, at most 1.248 | 1.1915 | V | fast temp=105 | 1.1915 | 1.2083 | met |
-| ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.5607 | mV | slow temp=-40 vdd=1.6 | -2.5607 | -1.8013 | met |
+| ATEST less the unloaded reference in reference observe, with the tester's 100 Mohm and 100 pF on ATEST | at least -3, at most 3 | -2.5318 | mV | slow temp=-40 vdd=1.6 | -2.5318 | -1.7911 | met |
 
 ## Using it
 
@@ -89,7 +87,8 @@ The sign-off tool `signoff` must be on the path, with ngspice 45, KLayout, Magic
 | `make rules` | measures LU.b, the spacing beside wide lines and the width and cuts of the vin and vout paths on the drawn core with `tools/kit_rules.py` |
 | `make test` | the unit tests, `make rules`, then `signoff run signoff/ldo_core.toml` (the drawn core alone) and `signoff run signoff/bantel.toml` over every corner, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make records` | the model bench at every corner and at -40, 27 and 105 C, then the real-number model over the whole grid of VIN and load and over EN toggles with the parameters of tt, 27 C, written to `doc/runs/model-records.md` with the detector's trips and the shifters' release at every corner; it also writes those parameters for `ctrl_bench` to `benches/ctrl_parameters.sv` |
-| `make hints` | the benches' operating-point hints, `benches/hints.inc` (regulating at 3.3 V and 1 mA) and `benches/hints_bypass.inc` (in bypass with the tester at 1.30 V), from settled runs of the whole regulator at tt, -40, 27 and 105 C (`tools/hints.py`) |
+| `make hints` | the benches' operating-point hints, `benches/hints.inc` (regulating at 3.3 V and 1 mA) and `benches/hints_bypass.inc` (in bypass with the tester at 1.30 V), from settled runs of the whole regulator at tt, -40, 27 and 105 C, and from the first the loop benches' own, `benches/hints_loop.inc` and `benches/hints_core.inc` (`tools/hints.py`; `--loop` writes only the last two) |
+| `make build/ctrl/ctrl_cosim.vvp` | the controller through the stock flow's synthesis step, compiled in Icarus with the kit's standard-cell models for the bypass benches' d_cosim instance (part of `make build`); `make build/ctrl/bantel_ctrl.spice` writes the same netlist at transistor level |
 | `make plots` | the datasheet's curves in `doc/plots`, from bench runs at tt (`tools/plots.py`, matplotlib in `build/venv`) |
 
 `.ci/run` also needs Icarus Verilog, Yosys and OpenROAD with the flow scripts in `$FLOW_HOME`, for the controller's benches and its flow.
@@ -112,4 +111,4 @@ The sign-off tool `signoff` must be on the path, with ngspice 45, KLayout, Magic
 | bantel_ctrl | `rtl/bantel_ctrl.sv` | test-mode controller on VCORE: serial unlock, mode frame, break-before-make sequencing |
 | bantel (model) | `model/bantel.sv` | real-number model of the macro for chip simulations |
 
-The benches are plain ngspice decks in `benches/`. The model bench (`benches/model.py`) runs the reference, the core with its loop broken at fb and the VCORE detector as block benches at each corner and temperature, gives their figures to the model as parameters, runs the model in Icarus and the whole regulator on transistors at VIN 1.6 and 3.6 V and 10 uA, 1 mA and 5 mA, and prints the largest difference. The controller's self-checking bench (`benches/ctrl_bench.sv`) drives the model, its reset test (`benches/ctrl_reset.sv`) runs in Icarus, and `flow/run.sh` takes it through the kit's stock OpenROAD flow and times it at the slow and fast standard-cell corners with a 5 % derate. `make build/ctrl/bantel_ctrl.spice` writes the controller in the kit's standard cells at transistor level, for bypass runs with the real logic, which are not yet in the sign-off (see `signoff/pending`). `tools/merge_fingers.py` writes Magic's extraction of the core with each set of parallel fingers as one transistor, which is the core netlist of the whole-circuit benches. `tools/stress_probes.py` writes the junction-stress probes of every lv MOS and npn13G2 below the top cell into `build/stress/bantel.inc`, which the start-up, power-up and bypass benches include. Design notes are in `doc/notes`, one-off records in `doc/runs`, and the review of the plan in `doc/design_review.rst`.
+The benches are plain ngspice decks in `benches/`. The model bench (`benches/model.py`) runs the reference, the core with its loop broken at fb and the VCORE detector as block benches at each corner and temperature, gives their figures to the model as parameters, runs the model in Icarus and the whole regulator on transistors at VIN 1.6 and 3.6 V and 10 uA, 1 mA and 5 mA, and prints the largest difference. The controller's self-checking bench (`benches/ctrl_bench.sv`) drives the model, its reset test (`benches/ctrl_reset.sv`) runs in Icarus, and `flow/run.sh` takes it through the kit's stock OpenROAD flow and times it at the slow and fast standard-cell corners with a 5 % derate. The bypass and reference-observe benches run the controller's gate-level netlist in Icarus through ngspice's d_cosim (`benches/ctrl_cosim.v` holds its one input and one output vector). `tools/merge_fingers.py` writes Magic's extraction of the core with each set of parallel fingers as one transistor, which is the core netlist of the whole-circuit benches. `tools/stress_probes.py` writes the junction-stress probes of every lv MOS and npn13G2 below the top cell into `build/stress/bantel.inc`, which the start-up, power-up and bypass benches include. Design notes are in `doc/notes`, one-off records in `doc/runs`, and the review of the plan in `doc/design_review.rst`.

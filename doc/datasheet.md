@@ -73,7 +73,7 @@ The controller is supplied from VCORE.
 
 ## Electrical characteristics
 
-Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of the clean-clone CI run of 2026-12-25 on commit a94ab6f (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
+Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of the clean-clone CI run of 2026-12-26 on commit ed28930 (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -86,19 +86,19 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | undershoot | 0.1 to 5 mA in 1 us, 100 pF | 51.5 | | 98.9 | mV | run A, `load_step` |
 | peak after load release | 5 mA to 10 uA in 1 us, 0 and 100 pF | | 1.257 | 1.310 | V | run A, `load_step` |
 | peak during a VIN step | 1.6 to 3.6 V and back, 2 V in 5.6 us, 10 uA and 1 mA, 100 pF | | 1.254 | 1.281 | V | run A, `line_step` |
-| PSRR at 1 kHz | 1 mA, 0 and 100 pF | 48.2 | 51.9 | | dB | run A, `psrr` |
+| PSRR at 1 kHz | 1 mA, 0 and 100 pF | 48.2 | 51.8 | | dB | run A, `psrr` |
 | PSRR at 100 kHz | 1 mA, 0 and 100 pF | 18.3 | 19.7 | | dB | run A, `psrr` |
 | quiescent current | no load, divider included, tt, 3.3 V | | 89.7 | | uA | run A, `quiescent` |
 | quiescent current | no load, slow 1.6 V -40 C; fast 3.6 V 105 C | 87.6 | | 94.3 | uA | run B, `quiescent` |
 | shutdown current | EN low, no load; the VCORE detector and its shifter bias stay on | 0.24 | 0.39 | 0.66 | uA | run B, `quiescent` (slow 1.6 V -40 C; tt; fast 3.6 V 105 C) |
 | start-up time | EN to within 2 % of final, 10 uA and 5 mA, 0 and 100 pF | 8.3 | | 28.0 | us | run A, `startup` |
 | output peak at start-up | EN or VIN ramp (10 us and 1 ms), with the bandgap offset at -+3 sigma | | | 1.235 | V | run A, `startup`, `powerup` |
-| current sunk from a forced VCORE | bypass, 0.9 to 1.32 V, 105 C | 0.052 | | 0.064 | uA | run A, `bypass`, test lines as waveforms |
-| pass device leakage into a forced VCORE | bypass, 0.9 to 1.32 V, every corner and temperature (net of the sunk current; negative where VCORE sinks more) | -0.002 | | 0.056 | uA | run A, `bypass`, test lines as waveforms |
-| current into the tester after an EN pulse | bypass, tester at 0.9 V through 10 ohm, EN low for 5 us, every corner and temperature | 0.001 | | 0.059 | uA | run A, `bypass` |
+| current sunk from a forced VCORE | bypass, 0.9 to 1.32 V, 105 C | 0.052 | | 0.064 | uA | run A, `bypass`, lines from the controller's netlist |
+| pass device leakage into a forced VCORE | bypass, 0.9 to 1.32 V, every corner and temperature (net of the sunk current; negative where VCORE sinks more) | -0.002 | | 0.056 | uA | run A, `bypass`, lines from the controller's netlist |
+| current into the tester after an EN pulse | bypass, tester at 0.9 V through 10 ohm, EN low for 5 us, every corner and temperature | 0.000 | | 0.057 | uA | run A, `bypass` |
 | lowest vcore_ok after the tester releases VCORE | bypass, lines held high, slow, -40 C, 3.6 V, 30 mismatch samples | -0.032 | | -0.029 | V | run A, `bypass_release` |
 | return after the tester releases VCORE | lines held high, to within 1.2 V -+4 % | 12.0 | | 24.8 | us | run A, `bypass_release` |
-| ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST | -2.56 | -2.16 | -1.80 | mV | run A, `atest` |
+| ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST | -2.53 | -2.14 | -1.79 | mV | run A, `atest` |
 | VCORE detector trip | rising; falling, 3.3 V | 0.65; 0.52 | | | V | run C, model bench block benches, tt, 27 C |
 | level shifter release | VCORE at which a held test input reads low, 3.3 V, VCORE falling at 13 mV/us | 0.162 | 0.235 | 0.311 | V | run C, every corner and temperature |
 | detector falling trip less shifter release | 1.6 and 3.6 V, every corner, -40 to 105 C, VCORE falling at 13 mV/us | 0.229 | 0.261 | 0.313 | V | run C (lowest at fast, 27 C) |
@@ -186,7 +186,7 @@ The PSRR curve is an ac analysis of the core with the reference's fitted output 
 | Item | Limit | Best figure | Why |
 |---|---|---|---|
 | PSRR at 100 kHz (stretch) | 26 dB | 18.3 dB (slow, -40 C, 1.6 V, 100 pF) | the single-stage loop's gain at 100 kHz |
-| bypass benches with the controller's netlist at transistor level | | | runs did not finish in 30 minutes; the benches play the controller's order as waveforms (design note on the controller at transistor level) |
-| CI time | 25 minutes on 8 cores | 40.9 minutes (see the CI time record) | the simulations take about 16600 s of CPU |
+| floating nodes in the error amplifier's off-state keeper | | peak during a VIN step up to 4.95 mV higher after a supply walked down from 3.3 V, 1.2821 V against 1.32 V | three keeper devices in series; to become one device in the drawn core (design review, finding 41) |
+| CI time | 25 minutes on 8 cores | 38.3 minutes (see the CI time record) | the start-up, dc, power-up and bypass benches |
 
 These items are on the project's pending list (`signoff/pending`).

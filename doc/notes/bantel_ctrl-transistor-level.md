@@ -8,6 +8,10 @@ The bypass and VCORE-release benches were changed to drive the macro from the co
 
 With the benches' own options (gear, reltol 1e-4, chgtol 1e-16, abstol 1e-14, vntol 1e-7), `signoff sim` of the release bench at tt, -40 C, 1.6 V stopped at the sign-off's 30-minute limit, and the bypass bench at tt, 105 C, 3.6 V had used more than 18 minutes of CPU without finishing (2026-12-25, extracted core). The controller alone, over 3 us of clocking, ran for more than 9 minutes. Run by hand without the time limit, the release bench at tt, -40 C, 1.6 V finished after 1962 s with VOUT back in the window 11.46 us after the tester let go (the row allows 50 us); 1739 s of it was the evaluation of the devices, where the standard cells' transistors add several times the macro's own count. With the test lines as waveforms, the same runs take 70 to 100 s, so the 26 runs of the two benches would add about 14 hours of CPU.
 
-## Where it stands
+## Fix
 
-The benches play the four test lines as waveforms in the controller's order, 2 us apart, and the item is on the pending list. The controller's sequences, a core reset in bypass at 0.9 V and 3.6 V and a VCORE collapse are checked on the real-number model by the controller's bench.
+The `bypass` and `atest` benches run the controller as the netlist of the stock flow's own synthesis step (`make build/ctrl/ctrl_cosim.vvp`, 171 cells), in Icarus with the kit's standard-cell Verilog models, through one XSPICE `d_cosim` instance with a single input vector and a single output vector. The inputs (tclk, tsel and tdi from the tester, vcore_ok from the macro, por_n tied to VCORE) are read by adc bridges at half of VCORE, and each output reaches its test line as VCORE times its state through the bench's 1 kohm. Both bridge thresholds sit exactly at half of VCORE, because an input between them on a clock edge makes the kit's flip-flop models unknown. The bridges take 0.1 ns in and give 0.2 ns edges out, in place of XSPICE's 1 ns, and the decks set `xtrtol=3`, because ngspice otherwise forces trtol to 1 for any XSPICE device. A run takes about as long as with the lines as waveforms.
+
+If the compiled netlist is missing, d_cosim only warns of mismatched port counts and runs on with a dead controller. The benches then find tdo and the lines wrong when the tester's clock stops, print a failure line and no figures, so the rows fail.
+
+The VCORE-release bench keeps its stuck lines, because it stands for a controller that failed to reset. One bypass run with the cells at transistor level is kept as a record outside CI (record of the controller at transistor level).

@@ -12,6 +12,6 @@ Every cold run at 1.6 V fails Newton, both gmin steppings and source stepping wi
 
 ## Fix
 
-The bench raises Sparse's relative pivot threshold from 1e-3 to 1e-2 (`.option pivrel=1e-2`). The two runs then take about 50 s each, with the same figures to the last printed digit. Over all 73 runs of the bench at tt, slow and fast, every output figure stayed within 0.1 mV of the CI run of a94ab6f and every settling time within 0.13 us. One run became slower (ss, -40 C, 1.6 V, 5 mA, 0 pF, 155 s of CPU against about 50 s), still well short of the two it cures.
+The bench raises Sparse's relative pivot threshold from 1e-3 to 1e-2 (`.option pivrel=1e-2`). The two runs then take about 50 s each, with their output figures unchanged to the last printed digit. In the clean-clone CI run of ed28930, every output figure of the 73 runs stayed within 0.1 mV of the CI run of a94ab6f and every settling time within 0.13 us. Two runs became slower (ss, -40 C, 1.6 V, 5 mA, 0 and 100 pF). One of them, run by hand, took 155 s of CPU against about 50 s, still well short of the two that the threshold cures.
 
 A plain `op` before the transient also gave a good order for the two runs, with identical figures, but it made the run at ff, -40 C, 1.6 V with the bandgap offset at -4 mV run for over six minutes, and it made two line-step runs four to five times slower, so it was not kept. The line-step bench has one run with the same dense order (ss, -40 C, 10 uA, about 120 s). The raised threshold cured it as well, but moved that run's dip by 0.11 mV, so the line-step bench keeps the default.

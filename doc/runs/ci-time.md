@@ -1,5 +1,53 @@
 # CI time
 
+## Controller's netlist in the bypass benches, benches from complete hints
+
+`.ci/run` on two clean clones of commit ed28930, with an empty HOME, on the 8-core machine, 2026-12-26, with the project's `../shared` beside each clone so that the lock was compared (LOCK PASS): green in 2295 s (38.3 min) and 2214 s (36.9 min). Both ended with `signoff run signoff/ldo_core.toml` SIGNOFF PASS and `signoff run signoff/bantel.toml` SIGNOFF PASS on all 37 rows and the three planted faults, and every figure of the two runs is the same. One single-thread simulation outside the project (the bypass run with the controller at transistor level) ran beside both. The second run was timed with `/usr/bin/time -v`: 13602 s of user and 110 s of system CPU for the whole `.ci/run`, of which the layout, extraction, unit tests, the controller's flow and the tools' own work take a few hundred seconds, so the simulations take about 13400 s. That is 36.9 minutes on 8 cores against 25, and about 112 minutes of simulation alone on 2 cores, so `ci_time` stays on the pending list.
+
+Time of each bench in the second run, taken as the time between each run's deck and the last write of its log, one ngspice thread a run, beside the figures of a94ab6f from the record below. The extra simulation beside the run makes these times about 14 % longer than the CPU they used (15232 s against about 13400 s), so benches that did not change read 20 to 60 % slower than in the earlier run.
+
+| Bench | Runs | Time (s) | Longest run (s) | a94ab6f (s) | What changed |
+|---|---|---|---|---|---|
+| startup | 73 | 3667 | 186 | 3901 | pivot threshold; the two runs of about 650 s now take about 60 s |
+| dc | 300 | 3402 | 114 | 4520 | the 105 C runs start by Newton from the hints, not from a supply ramp |
+| powerup | 48 | 1719 | 45 | 1668 | step limit of a two-hundredth of a 1 ms ramp |
+| bypass | 14 | 1379 | 110 | 1036 | controller's netlist through d_cosim, start from the regulating point |
+| bypass_release | 42 | 886 | 27 | 595 | none |
+| ac_loop | 120 | 884 | 16 | 2039 | complete hints by temperature, no separate op, 200 ns steps in the 10 us hold |
+| load_step | 36 | 879 | 36 | 538 | none |
+| line_step | 12 | 834 | 167 | 563 | none |
+| atest | 12 | 675 | 72 | 618 | as bypass |
+| psrr | 24 | 359 | 31 | 695 | start from the regulating point, a transient and a step limit for each tone |
+| model | 6 | 340 | 63 | 284 | the dc path's new hot start |
+| ctrl_flow | 1 | 124 | 124 | 70 | none |
+| quiescent | 1 | 55 | 55 | 39 | none |
+| bg_loop | 12 | 27 | 3 | 22 | none |
+| ctrl_bench, ctrl_reset | 2 | 2 | 2 | 0 | none |
+| all of bantel | 703 | 15232 | | 16588 | |
+| core_loop (ldo_core) | 48 | 338 | 27 | 812 | as ac_loop |
+
+The planted faults took 151 s and the core's own sign-off 77 s. Figures of the changed benches against the clean-clone run of a94ab6f, over every run of each bench:
+
+| Bench | Largest difference |
+|---|---|
+| dc | lowest and highest output 60 uV (tt, 105 C, samples 11 and 14), offset 0.026 mV |
+| startup | output and peak 0.1 mV (slow, -40 C, 1.6 V, bandgap offset -4 mV), settling 0.13 us |
+| powerup | 0.03 mV |
+| ac_loop | phase margin 0.026 deg, gain 0.012 dB, gain margin 0.013 dB, unity-gain frequency 0.02 % |
+| core_loop | phase margin 0.022 deg, gain 0.012 dB, gain margin 0.012 dB |
+| psrr | 0.060 dB at 1 kHz (slow, 105 C, 1.6 V, 48.236 to 48.176 dB), 0.015 dB at 100 kHz |
+| bypass | sunk current 0.02 nA, current after the EN pulse 2.6 nA, peaks and release 20 uV, tester current at entry and exit 1.4 and 2.4 uA, settled gate 7 uV |
+| atest | 0.098 mV (slow, 105 C, 1.6 V) |
+
+The bypass and atest figures move because the lines now come from the controller's netlist with its own timing and the tester follows the datasheet's steps, and the open reference is read before entry rather than in bypass; the other benches changed only how the simulator reaches the same circuit's answer. The load step, line step, VCORE release and quiescent benches, which did not change, printed the same figures as before in every run.
+
+Where the time still goes:
+
+- The start-up bench's runs spend about 1000 of their 3000 time points within 200 ns of each EN edge, where the logic nets of the start-up circuit and the enable logic, which carry no wire load on the schematic, switch in a few ns.
+- Every hot dc run still reaches its first point through gmin stepping; Newton does not converge at 105 C even from a converged solution, and one sample (tt, 105 C, 14) needs the transient fallback (design note on the dc sweep).
+- Half of the ac_loop runs (1.6 V at -40 C, and 105 C at fast and tt) still need gmin stepping, because the hints come from 3.3 V.
+- The bypass and atest runs are as long as with the lines as waveforms: the clock bursts and the macro's answer to the lines take most of their time points.
+
 ## Test mode without races
 
 `.ci/run` on a clean clone of commit a94ab6f, with an empty HOME, on the 8-core machine, 2026-12-25: green in 2455 s (40.9 min), nothing else running on the machine, with `signoff run signoff/ldo_core.toml` SIGNOFF PASS and `signoff run signoff/bantel.toml` SIGNOFF PASS on all of its checks (the two items of the project's own pending list, the controller in the bypass benches and the CI time, are not judged by the tool). A clean-clone run of the commit before it (8b3ba9d, the same netlists and decks except the psrr bench) took 2751 s (45.9 min, with other simulations beside it) and ended SIGNOFF FAIL on bantel: 21 of 24 psrr runs stopped on a timestep failure while the supply ramped, because the bench's ideal 1 mA sink pulled VOUT to -6.4 V before the regulator started. The psrr bench's load now follows tanh below 0.1 V, as in the other benches, which leaves it a plain 1 mA sink at 1.2 V.
