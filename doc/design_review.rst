@@ -400,8 +400,8 @@ Findings on the model, controller and drawn core
      - medium
      - The stock flow's synthesis of the controller runs in Icarus through
        d_cosim, with bridges at half of VCORE, and the tester follows the
-       datasheet's steps. One bypass run with the cells at transistor level
-       is kept as a record.
+       datasheet's steps. A bypass run with the cells at transistor level
+       ran for 8580 s of CPU without finishing, which is kept as a record.
      - ``bypass`` and ``atest`` rows at every corner; the record of the
        controller at transistor level
    * - 37

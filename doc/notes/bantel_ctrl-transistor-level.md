@@ -14,4 +14,4 @@ The `bypass` and `atest` benches run the controller as the netlist of the stock 
 
 If the compiled netlist is missing, d_cosim only warns of mismatched port counts and runs on with a dead controller. The benches then find tdo and the lines wrong when the tester's clock stops, print a failure line and no figures, so the rows fail.
 
-The VCORE-release bench keeps its stuck lines, because it stands for a controller that failed to reset. One bypass run with the cells at transistor level is kept as a record outside CI (record of the controller at transistor level).
+The VCORE-release bench keeps its stuck lines, because it stands for a controller that failed to reset. A bypass run with the cells at transistor level (slow, -40 C, 1.6 V) ran outside CI for 8580 s of CPU without finishing (record of the controller at transistor level).

@@ -1,6 +1,6 @@
 # Controller at transistor level in the bypass testbench
 
-The `bypass` and `atest` testbenches run the controller as the netlist of the stock flow's synthesis step (171 standard cells), in Icarus through an XSPICE `d_cosim` instance (`make build/ctrl/ctrl_cosim.vvp`). This record compares one `bypass` run with the same netlist at transistor level.
+The `bypass` and `atest` testbenches run the controller as the netlist of the stock flow's synthesis step (171 standard cells), in Icarus through an XSPICE `d_cosim` instance (`make build/ctrl/ctrl_cosim.vvp`). This record holds one `bypass` run with the same netlist at transistor level, which did not finish.
 
 ## What was run
 
@@ -13,21 +13,23 @@ The `bypass` testbench at the slow corner (ss, passives and npn13G2 wcs), -40 C 
 
 | Figure | Gate level in Icarus | Transistor level |
 |---|---|---|
-| `entry_tdo_low_us` | 0.850 | |
-| `isink_ua` | 0.0634 | |
-| `isource_ua` | -0.00020 | |
-| `en_pulse_isource_ua` | 0.0071 | |
-| `entry_ipeak_ma` | 0.0693 | |
-| `pass_vsg_max_v` | 9.1e-06 | |
-| `exit_tdo_low_us` | 0.850 | |
-| `exit_ipeak_ma` | 0.0815 | |
-| `vout_peak_v` | 1.29992 | |
-| `release_min_v` | 1.20081 | |
-| `hold_gate_ripple_mv` | 0.039 | |
-| `vstress_max_v` | 1.3199 | |
-| CPU (s) | about 72 | |
+| `entry_tdo_low_us` | 0.850 | none |
+| `isink_ua` | 0.0634 | none |
+| `isource_ua` | -0.00020 | none |
+| `en_pulse_isource_ua` | 0.0071 | none |
+| `entry_ipeak_ma` | 0.0693 | none |
+| `pass_vsg_max_v` | 9.1e-06 | none |
+| `exit_tdo_low_us` | 0.850 | none |
+| `exit_ipeak_ma` | 0.0815 | none |
+| `vout_peak_v` | 1.29992 | none |
+| `release_min_v` | 1.20081 | none |
+| `hold_gate_ripple_mv` | 0.039 | none |
+| `vstress_max_v` | 1.3199 | none |
+| CPU (s) | about 72 | over 8580, not finished |
 
-The gate-level figures are those of the clean-clone CI run of ed28930. Run by hand beside the earlier form of the testbench, with the lines as waveforms, the gate-level run took 72 s of CPU against 82 s. Its lines changed at 32.20, 33.40 and 34.60 us on entry and at 268.20, 269.40 and 270.60 us on exit, and tdo fell at 34.70 and 270.70 us, as the datasheet's sequences give at 10 MHz.
+The gate-level figures are those of the clean-clone CI run of ed28930. Run by hand with an earlier synthesis of 167 cells, beside the earlier form of the testbench with the lines as waveforms, the gate-level run took 72 s of CPU against 82 s. Its lines changed at 32.20, 33.40 and 34.60 us on entry and at 268.20, 269.40 and 270.60 us on exit, and tdo fell at 34.70 and 270.70 us, as the datasheet's sequences give at 10 MHz.
+
+The run at transistor level found its operating point by dynamic gmin stepping in about 23 minutes and then ran the transient for two hours without finishing. It was stopped after 8580 s of CPU (8696 s elapsed), so it gave no figures, and how far into the 327 us it had come is not known, because ngspice in batch mode reports no progress. Two clean-clone CI runs shared the machine with it for about 75 minutes.
 
 An earlier run at transistor level, with an earlier synthesis of 167 cells, held the controller's vcore_ok input low for the first microsecond through a behavioural source without a breakpoint. It needed dynamic gmin stepping for its operating point and stopped with "tran simulation(s) aborted" after 39 time points and 4556 s of CPU, without figures. Both testbenches now release that input through a PWL source.
 
