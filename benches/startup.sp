@@ -27,6 +27,9 @@ ctester atest 0 100p
 cok vcore_ok 0 20f
 
 .save v(vout) v(en)
+
+* operating-point hints with EN low, by temperature and supply
+.include benches/hints_off.inc
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 
 * pivot threshold
@@ -34,14 +37,21 @@ cok vcore_ok 0 20f
 * -40 C, 1.6 V, 10 uA filled the matrix forty-fold, and those runs took ten times as long.
 .option pivrel=1e-2
 .control
+* the hints are parsed again at the run's own temperature
+alterparam hint_temp = $temp
+reset
+
 * a deliberate offset on one input of the bandgap amplifier, for the offset rows
+* Their rows read only the output after enable, so these runs stop as EN falls.
+let tstop = 100u
 if bgoffset <> 0
   alter @n.xdut.xbg.xm1.nsg13_lv_nmos[delvto] = $&bgoffset
+  let tstop = 75u
 end
 
 * the steps shrink by themselves at every edge, so a 200 ns limit only sets the plateaus
-tran 20n 100u 0 200n
-if time[length(time) - 1] ge 99.9u
+tran 20n $&tstop 0 200n
+if time[length(time) - 1] ge (tstop - 0.1u)
   meas tran vfinal avg v(vout) from=65u to=75u
   let after = (time ge 5u) and (time le 75u)
   let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
@@ -50,7 +60,9 @@ if time[length(time) - 1] ge 99.9u
   let peak = vecmax(v(vout))
   echo "vout_v = $&vfinal"
   echo "settle_us = $&settle"
-  echo "vout_peak_v = $&peak"
+  if bgoffset = 0
+    echo "vout_peak_v = $&peak"
+  end
 
   * curves for the datasheet
   set wr_singlescale

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Writes benches/hints.inc and benches/hints_bypass.inc: the whole regulator's node voltages at
 3.3 V, settled at tt without mismatch at -40, 27 and 105 C, regulating into 1 mA and in bypass
-with the tester holding 1.30 V into 10 uA. benches/hints_loop.inc is then written from
-benches/hints.inc with the nets renamed for the loop-gain benches, benches/hints_loop.inc for the
-whole regulator's and benches/hints_core.inc for the core's alone (these two alone with --loop)."""
+with the tester holding 1.30 V into 10 uA, and benches/hints_off.inc with EN low at 1.6 and 3.6 V.
+benches/hints_loop.inc is then written from benches/hints.inc with the nets renamed for the
+loop-gain benches, benches/hints_loop.inc for the whole regulator's and benches/hints_core.inc for
+the core's alone (these two alone with --loop)."""
 
 import argparse
 import concurrent.futures
@@ -56,6 +57,18 @@ rl3 div_drive div_open 1k
 rl4 obs_drive ref_obs 1k
 """
 
+# EN low at the bench's supply, where the start-up bench begins
+OFF = """vsup sup 0 pwl(0 0 20u {vdd})
+rsup sup vin 0.5
+ven en 0 0
+bload vout 0 i = 1m * tanh(v(vout) / 0.1)
+vlines lines 0 0
+rl1 lines amp_off 1k
+rl2 lines clamp 1k
+rl3 lines div_open 1k
+rl4 lines ref_obs 1k
+"""
+
 SETTLE = """.temp {temp}
 {sources}
 xdut vin 0 vout en amp_off clamp div_open ref_obs vcore_ok atest bantel
@@ -72,6 +85,12 @@ write {raw}
 MODES = {"regulating": (REGULATING, "benches/hints.inc", "3.3 V and 1 mA", 1.15, 1.25),
          "bypass": (BYPASS, "benches/hints_bypass.inc", "3.3 V in bypass, the tester holding 1.30 V into 10 uA",
                     1.29, 1.31)}
+OFF_FILE = "benches/hints_off.inc"
+OFF_SUPPLIES = (1.6, 3.6)
+
+# an off-state net within this much of the supply is written as an offset from the supply, so
+# the 3.6 V set serves a run at 3.3 V as well
+OFF_HEADROOM = 0.3
 
 # the bench's own nets; the macro's nets sit under xdut
 PORTS = ("vin", "en", "vout", "amp_off", "clamp", "div_open", "ref_obs", "vcore_ok", "atest")
@@ -104,7 +123,7 @@ class HintError(Exception):
     pass
 
 
-def deck(mode, temp, raw, core, pdk):
+def deck(mode, temp, raw, core, pdk, vdd=None):
     lines = [f"Bantel operating-point hints, {mode}, at {temp} C"]
     lines += [f".lib {MODELS.format(pdk=pdk)}/{name} {section}" for name, section in LIBRARIES]
     lines.append(f".option {OPTIONS}")
@@ -112,7 +131,8 @@ def deck(mode, temp, raw, core, pdk):
     root = pathlib.Path.cwd()
     lines += [f".include {root}/spice/{cell}.spice" for cell in CELLS]
     lines.append(f".include {root}/spice/bantel.spice")
-    lines.append(SETTLE.format(temp=temp, raw=raw, sources=MODES[mode][0]))
+    sources = OFF.format(vdd=vdd) if mode == "off" else MODES[mode][0]
+    lines.append(SETTLE.format(temp=temp, raw=raw, sources=sources))
     return "\n".join(lines)
 
 
@@ -162,34 +182,63 @@ def wrap(items):
     return "\n".join(lines)
 
 
-def settle(mode, temp, folder, core, pdk):
-    name = f"hints_{mode}_{temp}"
+def settle(mode, temp, folder, core, pdk, vdd=None):
+    name = f"hints_{mode}_{temp}" + (f"_{vdd}" if vdd else "")
     raw = folder / f"{name}.raw"
     path = folder / f"{name}.sp"
-    path.write_text(deck(mode, temp, raw, core, pdk))
+    path.write_text(deck(mode, temp, raw, core, pdk, vdd))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode or re.search(r"(?m)^(Error|error:)|simulation\(s\) aborted", log):
         raise HintError(f"ngspice failed, {mode} at {temp} C; see {folder}/{name}.log")
     voltages = last_point(raw)
-    low, high = MODES[mode][3:]
+    low, high = (-0.1, 0.1) if mode == "off" else MODES[mode][3:]
     if not low < voltages.get("vout", 0) < high:
         raise HintError(f"the regulator did not settle, {mode} at {temp} C (vout {voltages.get('vout')})")
     return voltages
 
 
-def by_temperature(header, hints_at):
-    """A hints file: the header, then one set a temperature under .if on hint_temp."""
+def by_condition(header, cases, hints_at):
+    """A hints file: the header, then one set a case under .if, the last case unconditional."""
     text = header + [".param hint_temp=27"]
-    for number, (condition, temp) in enumerate(CONDITIONS):
+    for number, (condition, key) in enumerate(cases):
         if condition:
             text.append(f".{'if' if number == 0 else 'elseif'} ({condition})")
         else:
             text.append(".else")
-        text.append(hints_at(temp))
+        text.append(hints_at(key))
     text.append(".endif")
     return "\n".join(text) + "\n"
+
+
+def by_temperature(header, hints_at):
+    return by_condition(header, CONDITIONS, hints_at)
+
+
+def off_hint(name, value, vdd):
+    if value > vdd - OFF_HEADROOM:
+        offset = round(vdd - value, 4)
+        return f"v({name})={{vdd-{offset:.4g}}}" if offset else f"v({name})={{vdd}}"
+    return f"v({name})={value:.4g}".replace("e-0", "e-")
+
+
+def write_off(settled):
+    cases = []
+    for condition, temp in CONDITIONS:
+        for vdd in OFF_SUPPLIES:
+            low = f"vdd < {sum(OFF_SUPPLIES) / 2:g}"
+            parts = [part for part in (condition, low if vdd == OFF_SUPPLIES[0] else None) if part]
+            cases.append((" && ".join(parts) or None, (temp, vdd)))
+    header = ["* operating-point hints of the whole regulator with EN low at 1.6 and 3.6 V on every net,",
+              "* from settled runs at tt without mismatch at -40, 27 and 105 C; a deck picks the nearest",
+              "* temperature with alterparam hint_temp = $temp and reset, and the nearest supply from vdd;",
+              f"* nets within {OFF_HEADROOM} V of the supply follow {{vdd}}",
+              "* generated by tools/hints.py (make hints) from the extracted core; do not edit"]
+    text = by_condition(header, cases, lambda key: wrap([off_hint(name, value, key[1])
+                                                        for name, value in settled[key].items()]))
+    pathlib.Path(OFF_FILE).write_text(text)
+    print(f"hints: {sum(len(v) for v in settled.values())} node voltages written to {OFF_FILE}")
 
 
 def write(mode, settled):
@@ -261,15 +310,17 @@ def main():
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
         f"osdi {OSDI.format(pdk=pdk)}/{name}\n" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
     core = pathlib.Path(args.core).resolve()
-    jobs = [(mode, temp) for mode in MODES for temp in TEMPERATURES]
+    jobs = [(mode, temp, None) for mode in MODES for temp in TEMPERATURES]
+    jobs += [("off", temp, vdd) for temp in TEMPERATURES for vdd in OFF_SUPPLIES]
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-        runs = {job: pool.submit(settle, *job, folder, core, pdk) for job in jobs}
+        runs = {job: pool.submit(settle, job[0], job[1], folder, core, pdk, job[2]) for job in jobs}
     try:
         settled = {job: run.result() for job, run in runs.items()}
     except HintError as error:
         sys.exit(f"hints: {error}")
     for mode in MODES:
-        write(mode, {temp: settled[(mode, temp)] for temp in TEMPERATURES})
+        write(mode, {temp: settled[(mode, temp, None)] for temp in TEMPERATURES})
+    write_off({(temp, vdd): settled[("off", temp, vdd)] for temp in TEMPERATURES for vdd in OFF_SUPPLIES})
     try:
         write_loops()
     except HintError as error:

@@ -87,7 +87,7 @@ The sign-off tool `signoff` must be on the path, with ngspice 45, KLayout, Magic
 | `make rules` | measures LU.b, the spacing beside wide lines and the width and cuts of the vin and vout paths on the drawn core with `tools/kit_rules.py` |
 | `make test` | the unit tests, `make rules`, then `signoff run signoff/ldo_core.toml` (the drawn core alone) and `signoff run signoff/bantel.toml` over every corner, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make records` | the model bench at every corner and at -40, 27 and 105 C, then the real-number model over the whole grid of VIN and load and over EN toggles with the parameters of tt, 27 C, written to `doc/runs/model-records.md` with the detector's trips and the shifters' release at every corner; it also writes those parameters for `ctrl_bench` to `benches/ctrl_parameters.sv` |
-| `make hints` | the benches' operating-point hints, `benches/hints.inc` (regulating at 3.3 V and 1 mA) and `benches/hints_bypass.inc` (in bypass with the tester at 1.30 V), from settled runs of the whole regulator at tt, -40, 27 and 105 C, and from the first the loop benches' own, `benches/hints_loop.inc` and `benches/hints_core.inc` (`tools/hints.py`; `--loop` writes only the last two) |
+| `make hints` | the benches' operating-point hints, `benches/hints.inc` (regulating at 3.3 V and 1 mA), `benches/hints_bypass.inc` (in bypass with the tester at 1.30 V) and `benches/hints_off.inc` (EN low at 1.6 and 3.6 V, for the start-up bench), from settled runs of the whole regulator at tt, -40, 27 and 105 C, and from the first the loop benches' own, `benches/hints_loop.inc` and `benches/hints_core.inc` (`tools/hints.py`; `--loop` writes only the last two) |
 | `make build/ctrl/ctrl_cosim.vvp` | the controller through the stock flow's synthesis step, compiled in Icarus with the kit's standard-cell models for the bypass benches' d_cosim instance (part of `make build`); `make build/ctrl/bantel_ctrl.spice` writes the same netlist at transistor level |
 | `make plots` | the datasheet's curves in `doc/plots`, from bench runs at tt (`tools/plots.py`, matplotlib in `build/venv`) |
 
