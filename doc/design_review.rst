@@ -498,7 +498,7 @@ Findings on the CI time
        within 0.1 mV at tt, fast and slow, still up to 2.1 mV above the
        start-up at 1.6 V at tt, so that rest does not come from the keeper.
        The line-step bench keeps its start-up at 1.6 V.
-     - ``line_step_peak``; ``error_amp_keeper_nodes`` on the pending list
+     - ``line_step_peak``
    * - 42
      - The controller's SDC set its period through a Tcl variable, which
        the flow's own parser of the clock period does not read, so ABC was
