@@ -17,7 +17,7 @@ specification and the changed netlists as its input. Findings 32 to 37 come from
 review of the model, the controller and the drawn core, run again on a clean clone
 with the sign-off's own decks. Findings 38 to 40 come from an independent review
 of the changed detector, level shifters and enable logic, made with only the
-specification and the changed netlists as its input. Findings 41 and 42 were found
+specification and the changed netlists as its input. Findings 41 to 43 were found
 while the bypass benches were moved onto the controller's netlist and the sign-off's
 simulations were cut.
 
@@ -508,3 +508,18 @@ Findings on the CI time
        flow's worst slacks are unchanged (0.334 ns at slow and 0.110 ns
        at fast) and it routes without violations.
      - ``controller_slack_slow``, ``controller_slack_fast``, ``controller_route``
+   * - 43
+     - The VCORE-release bench starts in bypass at 3.3 V and walks VIN to
+       its own value in 10 us. Run at slow, -40 C and 1.6 V with 30
+       mismatch samples (outside its rows, which take the samples at
+       3.6 V), the detector reported VCORE low for some microseconds after
+       the walk in samples 3, 24, 27 and 28 while the tester held 1.30 V.
+       The arming latch cleared, the lines were ignored and VCORE never
+       collapsed after the release, so those runs did not test the stuck
+       lines. Sample 2 recovered in 55.1 us against the row's 50 us. The
+       same samples did the same on the three-device keeper.
+     - medium
+     - Open. A false report is safe (the macro leaves bypass with VCORE
+       held above regulation), but the cause in the detector on a fast VIN
+       drop and the slow recovery at 1.6 V are not yet found.
+     - ``bypass_release_low_supply`` on the pending list
