@@ -489,14 +489,7 @@ Findings on the CI time
        and read a peak up to 4.95 mV higher (worst 1.2821 against 1.2813 V,
        against 1.32 V).
      - low
-     - The keeper is one hv PMOS of 0.3 by 90 um, so it has no inner node.
-       From the schematic it draws 0.54 uA at fast, 3.6 V and -40 C with
-       the gate held at 0.6 V. The drawn core places it between the pass
-       row and the PMOS column, and on the extracted core the line-step
-       peak at tt is 1.2433 to 1.2683 V. Started from the regulating point
-       at 3.3 V with VIN walked down, both keepers read the same peak to
-       within 0.1 mV at tt, fast and slow, still up to 2.1 mV above the
-       start-up at 1.6 V at tt, so that rest does not come from the keeper.
+     - Open: one keeper device of the same total length in the drawn core.
        The line-step bench keeps its start-up at 1.6 V.
      - ``line_step_peak``
    * - 42

@@ -402,17 +402,22 @@ def mirror_load(y):
     return units[0].y1 + 0.68, units[0].x0
 
 
-def keeper():
-    """one long PMOS from vin to the gate, gated by ampen"""
-    # at 90 um it does not fit in the P column, so it lies across the gap above the pass row,
-    # right-aligned with the column
-    m = Mos("p", 0.3, 90, 1, y=12.8, right=P_RIGHT - 1.0)
-    hook_p("ampen", m.gate(+1, "ampen", ends=(False, True))[0])
-    drain = m.outside([m.strips[1]], -1, 0.3, "gate", extend=(0, 1.0))
-    hook_p("gate", drain)
-    source = m.outside([m.strips[0]], +1, 0.98, "vin", extend=(0, m.x1 + 1.0 - m.strips[0][1]))
-    hook_p("vin", source)
-    return m.x0
+def keepers(y):
+    """three long PMOS in series from vin to the gate, all gated by ampen"""
+    rows = []
+    for index in range(3):
+        rows.append(Mos("p", 0.3, 30, 1, y=y + 1.0 + 2.2 * index, right=P_RIGHT - 1.0))
+    low, middle, high = rows
+    for m in rows:
+        hook_p("ampen", m.gate(+1, "ampen", ends=(False, True))[0])
+    # keep_low on the left strips, keep_high on the right
+    box("m1", low.strips[0][0], low.y1, low.strips[0][1], middle.y0)
+    box("m1", middle.strips[1][0], middle.y1, middle.strips[1][1], high.y0)
+    out = low.outside([low.strips[1]], -1, 0.3, "gate", extend=(0, 1.0))
+    hook_p("gate", out)
+    supply = high.outside([high.strips[0]], +1, 0.98, "vin", extend=(0, high.x1 + 1.0 - high.strips[0][1]))
+    hook_p("vin", supply)
+    return high.y1 + 1.38, low.x0
 
 
 def input_pair(y):
@@ -470,8 +475,9 @@ for (w, l, ng, even, odd, gate) in [
     y = p_device(y, w, l, ng, even, odd, gate, wide=("vin",)) + 0.6
 y, left = mirror_load(y)
 p_left.append(left)
+y, left = keepers(y + 0.6)
+p_left.append(left)
 P_TOP = y
-KEEPER_LEFT = keeper()
 
 y = COLUMN_BOTTOM
 for (w, l, ng, even, odd, gate) in [
@@ -670,10 +676,8 @@ reach["ref_soft"] += [y_soft + 0.3]
 
 # wells and ties
 #
-# One well and one thick-oxide shape over each column.  The keeper's band of both joins the
-# pass row's and its ties, and stops 0.9 um short of the P column's: joined there, the n+ buried
-# layer that the kit's deck derives from the well leaves a notch under NBL.b.  The NMOS column
-# has a substrate tie on both sides, so no N+ area is more than 20 um from one.
+# One well and one thick-oxide shape over each column.  The NMOS column has a
+# substrate tie on both sides, so no N+ area is more than 20 um from one.
 
 def tie(kind, x, y1, y2):
     cell = pcell("ntap1" if kind == "n" else "ptap1", w="1u", l=f"{y2 - y1:.2f}u")
@@ -685,8 +689,6 @@ p_x0 = min(p_left) - 3.0
 p_x1 = P_RIGHT + 0.8
 box("nwell", p_x0 - 0.7, COLUMN_BOTTOM - 0.7, p_x1 + 1.7, P_TOP + 2.2)
 box("tgo", p_x0 - 0.7, COLUMN_BOTTOM - 0.7, p_x1 + 1.7, P_TOP + 2.2)
-for layer in ("nwell", "tgo"):
-    box(layer, KEEPER_LEFT - 1.0, 10.9, p_x1 + 1.7, COLUMN_BOTTOM - 1.6)
 for x in (p_x0, p_x1):
     tie("n", x, COLUMN_BOTTOM, P_TOP + 1.5)
     via("m1", x + 0.08, P_TOP + 0.3, x + 0.92, P_TOP + 1.3, "vin")

@@ -53,5 +53,7 @@ xfloor_bleed floor_pull ibias vss vss sg13_hv_nmos w=0.5u l=4u $ 0.1 uA, so floo
 * off state
 xbias_off ibias enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only
 xrep_off irep enb vss vss sg13_hv_nmos w=1u l=0.5u $ switch only
-xkeep gate en vin vin sg13_hv_pmos w=0.3u l=90u $ under 1 uA at ff and -40 C, one device so no inner node floats
+xkeep_top keep_high en vin vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
+xkeep_middle keep_low en keep_high vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
+xkeep_bottom gate en keep_low vin sg13_hv_pmos w=0.3u l=30u $ three in series, under 1 uA at ff and -40 C
 .ends error_amp

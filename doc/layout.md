@@ -12,7 +12,6 @@ The cell is 314 by 165 um (`ldo_core.area_um2` of the sign-off run: 51720 um²).
 |---|---|---|
 | pass device and replica | bottom row | 250 fingers of 10 by 0.5 um in six pieces of 50, 50, 25, 25, 50 and 50 fingers; the 2.5 um replica sits between the middle pieces, in the same orientation |
 | PMOS of the amplifier, clamp and divider switch | column left of the channel | one device or matched group a row, inside one n-well with ties on both sides |
-| amplifier's off-state keeper | between the pass row and the PMOS column | one device of 0.3 by 90 um, right-aligned with the column, in a band of n-well and thick oxide that joins the pass row's and ends 0.9 um below the column's |
 | NMOS of the amplifier, clamp and divider switch | column right of the channel | one device or matched group a row, with substrate ties on both sides |
 | routing channel | between the columns | one vertical Metal3 trunk a net |
 | Miller capacitor | far left | two cap_cmim of 63 by 63 um (6 pF each, 3969 um² against MIM.g's 5625 um²) with the 5 kohm rppd zero resistor beside them |
@@ -56,13 +55,13 @@ tap and fb are separate ports, joined one level up, so the loop can be broken be
 | extraction | the same run, capacitance only | the netlist that the core's loop row simulates |
 | LU.b, wide-line spacing and the supply paths | `make rules` (`tools/kit_rules.py`) | no violation, figures below |
 
-`make rules` on the drawn core gives these worst cases (places in um in the cell's coordinates). The figures come from the drawn layout, not from an extraction, in the run of `make rules` of 2026-12-26 on the layout with the single keeper device. The rules of Metal1 to Metal5 beside lines over 10 um wide and of TopMetal2 find no case, because the only lines that wide are the capacitor plates, with nothing facing them within reach.
+`make rules` on the drawn core gives these worst cases (places in um in the cell's coordinates). The figures come from the drawn layout, not from an extraction, in the run of `make rules` of 2026-12-25 on the layout with the 5 um vin trunk. The rules of Metal1 to Metal5 beside lines over 10 um wide and of TopMetal2 find no case, because the only lines that wide are the capacitor plates, with nothing facing them within reach.
 
 | Rule | Limit (um) | Worst (um) | Place |
 |---|---|---|---|
 | LU.b, N+ to a substrate tie | at most 20 | 14.30 | (178.70, 52.98) |
 | M1.e, beside Metal1 over 0.3 um | at least 0.22 | 0.48 | (150.56, 1.25) |
-| M2.e, beside Metal2 over 0.39 um | at least 0.24 | 0.35 | (145.45, 55.63) |
+| M2.e, beside Metal2 over 0.39 um | at least 0.24 | 0.30 | (139.30, 98.55) |
 | M3.e, beside Metal3 over 0.39 um | at least 0.24 | 0.50 | (151.45, 69.20) |
 | M4.e, beside Metal4 over 0.39 um | at least 0.24 | 0.35 | (159.00, 79.49) |
 | M5.e, beside Metal5 over 0.39 um | at least 0.24 | no case | |
@@ -73,7 +72,7 @@ The same run measures the two paths that carry the pass device's current at full
 
 | Path | Limit | Worst | Place (um) |
 |---|---|---|---|
-| vin, narrowest wire | at least 2.525 um | 5.000 um of Metal3, the trunk | (140.00, 47.01) |
+| vin, narrowest wire | at least 2.525 um | 5.000 um of Metal3, the trunk | (140.00, 50.85) |
 | vin, fewest cuts | at least 13 | 50 of Via2, the trunk's landing on the source bar | (140.00, 3.25) |
 | vout, narrowest wire | at least 2.525 um | 4.500 um of Metal4, the drain bar | (150.53, 7.45) |
 | vout, fewest cuts | at least 13 | 48 of Via3, the stack beside the port | (260.50, 7.45) |
@@ -86,4 +85,4 @@ The kit's deck flags an N+ area under LU.b only where no part of it lies within 
 
 ## Simulated netlists
 
-The core's own row, the loop margin of the core alone (`signoff/ldo_core.toml`, bench `core_loop`), is simulated on Magic's extraction as it is. In the `signoff run signoff/ldo_core.toml` of 2026-12-26 on the layout with the single keeper device, the extracted core's smallest phase margin was 54.95 deg against the 45 deg required, at slow, -40 C, 3.6 V, 5 mA and 100 pF. The whole-circuit benches of `signoff/bantel.toml` simulate the same extraction with each set of parallel fingers merged into one transistor (`tools/merge_fingers.py`, design note on extracted fingers), with every capacitor kept.
+The core's own row, the loop margin of the core alone (`signoff/ldo_core.toml`, bench `core_loop`), is simulated on Magic's extraction as it is. In the `signoff run signoff/ldo_core.toml` of 2026-12-25 on the layout with the 5 um vin trunk, the extracted core's smallest phase margin was 54.9 deg against the 45 deg required, at slow, -40 C, 3.6 V, 5 mA and 100 pF. The whole-circuit benches of `signoff/bantel.toml` simulate the same extraction with each set of parallel fingers merged into one transistor (`tools/merge_fingers.py`, design note on extracted fingers), with every capacitor kept.
