@@ -489,9 +489,14 @@ Findings on the CI time
        and read a peak up to 4.95 mV higher (worst 1.2821 against 1.2813 V,
        against 1.32 V).
      - low
-     - Open: one keeper device of the same total length in the drawn core.
-       The line-step bench keeps its start-up at 1.6 V.
-     - ``line_step_peak``
+     - Open. One device of 0.3 by 90 um was drawn and passed the core's
+       sign-off, and on the extracted core it read the same line-step peak
+       as the three within 0.1 mV after the same walk, so the history
+       effect does not come from these nodes. The whole-regulator sign-off
+       with it lost three runs to npn13G2 timestep failures that the three
+       devices do not have, so the three stay. The line-step bench keeps
+       its start-up at 1.6 V.
+     - ``line_step_peak``; ``error_amp_keeper_nodes`` on the pending list
    * - 42
      - The controller's SDC set its period through a Tcl variable, which
        the flow's own parser of the clock period does not read, so ABC was
