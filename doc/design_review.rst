@@ -510,12 +510,13 @@ Findings on the CI time
      - The VCORE-release bench starts in bypass at 3.3 V and walks VIN to
        its own value in 10 us. Run at slow, -40 C and 1.6 V with 30
        mismatch samples (outside its rows, which take the samples at
-       3.6 V), the detector reported VCORE low for some microseconds after
+       3.6 V; ``signoff sim`` of ``bypass_release`` on the extracted core,
+       2026-12-26), the detector reported VCORE low for some microseconds after
        the walk in samples 3, 24, 27 and 28 while the tester held 1.30 V.
        The arming latch cleared, the lines were ignored and VCORE never
        collapsed after the release, so those runs did not test the stuck
-       lines. Sample 2 recovered in 55.1 us against the row's 50 us. The
-       same samples did the same on the three-device keeper.
+       lines. Sample 2 recovered in 55.0 us against the row's 50 us. The
+       same samples did the same with the one-device keeper of finding 41.
      - medium
      - Open. A false report is safe (the macro leaves bypass with VCORE
        held above regulation), but the cause in the detector on a fast VIN

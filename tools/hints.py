@@ -23,17 +23,20 @@ LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cor
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7"
 CELLS = ("bandgap", "bg_startup", "bias_ref", "vcore_det", "level_shifter", "en_logic", "tgate")
 
-# the supply ramps in 20 us and everything settles by 400 us; only the last microsecond is kept
-REGULATING = """vsup sup 0 pwl(0 0 20u 3.3)
-rsup sup vin 0.5
-ren vin en 1k
-bload vout 0 i = 1m * tanh(v(vout) / 0.1)
-vlines lines 0 0
+# test lines held low
+LINES_LOW = """vlines lines 0 0
 rl1 lines amp_off 1k
 rl2 lines clamp 1k
 rl3 lines div_open 1k
 rl4 lines ref_obs 1k
 """
+
+# the supply ramps in 20 us and everything settles by 400 us; only the last microsecond is kept
+REGULATING = """vsup sup 0 pwl(0 0 20u 3.3)
+rsup sup vin 0.5
+ren vin en 1k
+bload vout 0 i = 1m * tanh(v(vout) / 0.1)
+""" + LINES_LOW
 
 # the tester connects at 100 us and moves to 1.30 V, and the controller's entry follows
 BYPASS = """vsup sup 0 pwl(0 0 20u 3.3)
@@ -62,12 +65,7 @@ OFF = """vsup sup 0 pwl(0 0 20u {vdd})
 rsup sup vin 0.5
 ven en 0 0
 bload vout 0 i = 1m * tanh(v(vout) / 0.1)
-vlines lines 0 0
-rl1 lines amp_off 1k
-rl2 lines clamp 1k
-rl3 lines div_open 1k
-rl4 lines ref_obs 1k
-"""
+""" + LINES_LOW
 
 SETTLE = """.temp {temp}
 {sources}

@@ -26,11 +26,11 @@ A current-mode bandgap on an npn13G2 pair sets a reference of about 1.0 V. A sin
 
 ## Results
 
-Figures from `signoff run signoff/bantel.toml` in the clean-clone CI run of 2026-12-26 on commit ed28930 (8-core machine, with the project's `../shared` beside the clone, 38.3 minutes for the whole `.ci/run`). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics, and the model's rows compare the real-number model with the same whole circuit. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF PASS on every check of this configuration, with the lock compared and the three planted faults caught, and `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run. The drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.9 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
+Figures from `signoff run signoff/bantel.toml` in the clean-clone CI run of 2026-12-26 on commit 63b3888 (8-core machine, with the project's `../shared` beside the clone, 35.5 minutes for the whole `.ci/run`). Every whole-circuit figure comes from the drawn core's extraction (`ldo_core`, Magic, capacitance only, fingers merged) with the other blocks from their schematics, which is why the tool's own status reads "on the schematic"; the bandgap loop's row simulates the bandgap and its start-up circuit alone, from their schematics, and the model's rows compare the real-number model with the same whole circuit. The table is the run's own `spec/table.md`, with the status shortened. That run ended SIGNOFF PASS on every check of this configuration, with the lock compared and the three planted faults caught, and `signoff run signoff/ldo_core.toml` ended SIGNOFF PASS in the same run. The drawn core is clean in the kit's DRC deck, matches its schematic, and its loop margin alone on Magic's extraction is at least 54.9 degrees (slow, -40 C, 3.6 V, 5 mA, 100 pF, against 45).
 
 Both 3-sigma accuracy rows are measured over all 270 sample runs; the lowest mean - 3 sigma is 1.1778 V (fast, 105 C) and the highest mean + 3 sigma 1.2255 V (slow, 105 C). The bypass and reference-observe benches run the controller itself: the stock flow's synthesis of `bantel_ctrl` in the kit's standard cells, simulated in Icarus through ngspice's d_cosim, with the tester following the datasheet's steps (design note on the controller at transistor level). The VCORE-release bench keeps the lines stuck high, as a controller that failed to reset would hold them.
 
-Two items of the project's own stay on `signoff/pending`, which the tool does not judge. The CI time is missed: the run took 38.3 minutes against 25 (CI time record). The error amplifier's off-state keeper leaves two floating nodes whose charge moves the line-step peak by up to 5 mV with the supply's history, inside its limit (design review, finding 41). The stretch rows are printed and gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.37 mV against 3 mV.
+Three items of the project's own stay on `signoff/pending`, which the tool does not judge. The CI time is missed: the run took 35.5 minutes against 25 and 14752 s of user CPU against 10000 s of simulation (CI time record). The error amplifier's off-state keeper leaves two floating nodes. A one-device keeper was drawn and passed the core's sign-off, but the whole-regulator sign-off with it lost three runs to timestep failures in the bandgap's npn13G2, so the three devices stay (design review, finding 41). At slow, -40 C and 1.6 V with mismatch, outside its rows, the VCORE-release bench lost the stuck lines in four of 30 samples, where the detector reported VCORE low after the bench's supply walk, and one sample recovered in 55.0 us against 50 us (design review, finding 43). The stretch rows are printed and gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.37 mV against 3 mV.
 
 The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after the tester releases VCORE in bypass, the lowest vcore_ok after that release (`bypass_release_reset`, 30 mismatch samples at slow, -40 C, 3.6 V), the current into the tester after an EN pulse in bypass (`bypass_en_pulse`), the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`), the settled gate while the tester holds VCORE (`bypass_gate_settled`), the model's own output (`model_vout`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record, the model's records, the controller at transistor level and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`, and the macro is described for integration in the datasheet (`doc/datasheet.md`).
 
@@ -59,7 +59,7 @@ The rows down to the error amplifier's offset sigma are the specification's lock
 | PSRR at 100 kHz, 1 mA | at least 26 | 18.278 | dB | slow cload=100p temp=-40 vdd=1.6 | 18.278 | 22.326 | missed (stretch) |
 | error amplifier offset, sigma | at most 3 | 1.3738 | mV | tt, sigma of 30 samples | 1.3738 | 1.3738 | met (stretch) |
 | highest output from a settled EN-low state through enable and disable | at most 1.32 | 1.2262 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.2262 | met |
-| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.313 | V | fast cload=0 iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.313 | met |
+| highest voltage across any npn13G2 or lv MOS junction, from a settled EN-low state through enable and disable | at most 1.5 | 1.313 | V | fast cload=100p iload=10u temp=-40 vdd=3.6 | 1.1911 | 1.313 | met |
 | output after enable with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples) | at least 1.152, at most 1.248 | 1.1668 | V | fast bgos=-4m temp=105 vdd=1.6 | 1.1668 | 1.2327 | met |
 | highest output during a VIN ramp with EN tied high | at most 1.32 | 1.235 | V | fast temp=-40 tramp=10u vdd=3.6 | 1.1923 | 1.235 | met |
 | output after a VIN ramp with the bandgap amplifier's offset at 3 sigma of either sign (4 mV, from the bandgap samples), cold | at least 1.152, at most 1.248 | 1.1692 | V | fast bgos=-4m temp=-40 tramp=10u vdd=1.6 | 1.1692 | 1.2292 | met |

@@ -73,7 +73,7 @@ The controller is supplied from VCORE.
 
 ## Electrical characteristics
 
-Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of the clean-clone CI run of 2026-12-26 on commit ed28930 (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
+Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of the clean-clone CI run of 2026-12-26 on commit 63b3888 (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -186,7 +186,8 @@ The PSRR curve is an ac analysis of the core with the reference's fitted output 
 | Item | Limit | Best figure | Why |
 |---|---|---|---|
 | PSRR at 100 kHz (stretch) | 26 dB | 18.3 dB (slow, -40 C, 1.6 V, 100 pF) | the single-stage loop's gain at 100 kHz |
-| floating nodes in the error amplifier's off-state keeper | | peak during a VIN step up to 4.95 mV higher after a supply walked down from 3.3 V, 1.2821 V against 1.32 V | three keeper devices in series; to become one device in the drawn core (design review, finding 41) |
-| CI time | 25 minutes on 8 cores | 38.3 minutes (see the CI time record) | the start-up, dc, power-up and bypass benches |
+| floating nodes in the error amplifier's off-state keeper | | two inner nodes that keep the charge of the supply's history; a one-device keeper read the same line-step peak within 0.1 mV | three keeper devices in series; one device cost three sign-off runs to npn13G2 timestep failures (design review, finding 41) |
+| stuck test lines after a VCORE release at 1.6 V, with mismatch | 50 us return | 4 of 30 samples at slow, -40 C, 1.6 V lost the lines after the bench's supply walk, one returned in 55.0 us | cause not yet found (design review, finding 43) |
+| CI time | 25 minutes on 8 cores, 10000 s of simulation CPU | 35.5 minutes and 14752 s of user CPU (see the CI time record) | the dc, start-up, power-up and bypass benches |
 
 These items are on the project's pending list (`signoff/pending`).

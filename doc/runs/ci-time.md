@@ -1,5 +1,52 @@
 # CI time
 
+## Start-up bench from hints with EN low
+
+`.ci/run` on a clean clone of commit 63b3888, with an empty HOME, on the 8-core machine, 2026-12-26, with the project's `../shared` beside the clone (LOCK PASS) and nothing else running: green in 2129 s (35.5 min), timed with `/usr/bin/time -v` at 14752 s of user and 123 s of system CPU. `signoff run signoff/ldo_core.toml` and `signoff run signoff/bantel.toml` both ended SIGNOFF PASS, the latter on every row and the three planted faults. Every row's worst, least and greatest figure is the one of the run of ed28930 below (the start-up stress row's worst, 1.313 V, is now read at 100 pF instead of 0 pF). The run misses 25 minutes on 8 cores and 10000 s of simulation CPU, so `ci_time` stays on the pending list.
+
+The machine is not the one of the earlier records. Benches that did not change read up to 30 % longer or shorter than in the run of ed28930 (dc 3695 against 3402 s, line_step 630 against 834 s), so only runs made side by side compare one bench with another.
+
+A clean-clone run of the commit before it, 506399d, with the error amplifier's keeper as one device, took 2200 s (36.7 min) and 15286 s of user CPU and ended SIGNOFF FAIL: three runs stopped on a timestep failure in the bandgap's npn13G2 (note on the error amplifier's keeper current). The keeper went back to three devices.
+
+Time of each bench, taken as the time between each run's deck and the last write of its log (the model and the controller's commands as the time between the first and last write in their folders), one ngspice thread a run:
+
+| Bench | Runs | 63b3888 (s) | Longest run (s) | 506399d (s) | ed28930 (s) | What changed |
+|---|---|---|---|---|---|---|
+| dc | 300 | 3695 | 124 | 3631 | 3402 | none |
+| startup | 73 | 3016 | 66 | 2777 | 3667 | operating point by Newton from hints with EN low, offset runs end at 75 us |
+| powerup | 48 | 1582 | 45 | 1633 | 1719 | none |
+| bypass | 14 | 1249 | 107 | 1348 | 1379 | none |
+| ac_loop | 120 | 885 | 15 | 816 | 884 | none |
+| bypass_release | 42 | 864 | 32 | 1132 | 886 | none |
+| load_step | 36 | 779 | 34 | 902 | 879 | none |
+| line_step | 12 | 630 | 138 | 766 | 834 | none |
+| atest | 12 | 592 | 69 | 860 | 675 | none |
+| psrr | 24 | 304 | 27 | 261 | 359 | none |
+| model | 6 | 305 | 57 | 346 | 340 | none |
+| ctrl_flow | 1 | 80 | 80 | 98 | 124 | none |
+| quiescent | 1 | 55 | 55 | 46 | 55 | none |
+| bg_loop | 12 | 27 | 3 | 28 | 27 | none |
+| ctrl_bench, ctrl_reset | 2 | 2 | 2 | 1 | 2 | none |
+| all of bantel | 703 | 14065 | | 14645 | 15232 | |
+| core_loop (ldo_core) | 48 | 385 | 34 | 317 | 338 | none |
+
+The planted faults took 222 s.
+
+The start-up bench was run in full, old and new deck side by side on the same machine and the same circuit (`signoff sim signoff/bantel.toml startup`, all 73 runs, extracted core): 4403 s of user CPU for the old deck and 3538 s for the new one. Against the old deck the output moved by at most 0.104 mV (slow, -40 C, 1.6 V, bandgap offset -4 mV), the peak by at most 0.10 mV and the settling time by at most 0.14 us. Every output that moved by more than 50 uV is a run at -40 C and 1.6 V, where the old deck started from ngspice's transient operating point, which leaves a slow node short of its DC value. The new start is the settled EN-low state that the rows name, so the new figures are kept although one output moved by 4 uV more than 0.1 mV (design note on the start-up bench's matrix order).
+
+Tried on one bench each, side by side with the old deck on the same circuit (`signoff sim` over all of the bench's runs, user CPU of each with other simulations sharing the machine), and not kept:
+
+| Change | CPU | Figures | Why not kept |
+|---|---|---|---|
+| line_step from the same hints with EN low at 1.6 V | 634 against 835 s | peak up to 0.15 mV higher (slow, -40 C, 1 mA), dip 0.11 mV | moved more than 0.1 mV |
+| line_step with a 200 ns step limit in place of 50 ns | 765 against 835 s | within 20 uV | little gain |
+| load_step with a 100 ns step limit in place of 20 ns | 622 against 1018 s | undershoot 0.12 mV, release peak 0.33 mV | moved more than 0.1 mV |
+| load_step with a 50 ns step limit | 631 against 1018 s | undershoot 0.05 mV, release peak 0.36 mV | moved more than 0.1 mV |
+
+Two cuts of the dc bench were tried by hand on one sample (tt, -40 C, sample 1). Its path as a `.dc` sweep in quarter steps from the hints gave the same figures within 0.4 uV, but took 16 s against 11 s, because several points needed gmin stepping. The path with each step smoothed (a cubic in place of the piecewise-linear ramp) took 378 time points against 610, and stopped on an npn13G2 timestep failure at 1.59 ms. An estimated 3 fF on every unloaded logic net of `en_logic`, `bg_startup` and the shifters did not cut the start-up bench's time points (3200 accepted both ways at tt, -40 C, 3.6 V, 10 uA).
+
+Where the time goes: a Newton iteration of the whole regulator takes about 2.5 to 3.3 ms, mostly in loading its 238 PSP MOS and 193 npn13G2 units, and with reltol 1e-4, chgtol 1e-16 and trtol 3 each run needs its time points. The dc bench's 300 runs take about 610 points each, nearly all in the ramps between plateaus and the 50 us after each. The start-up runs spend about 1200 of their 3200 points within 300 ns of the two EN edges, where the enable logic's and the bandgap's switch gates swing in a few hundred picoseconds. The bypass runs spend about 2100 of 6600 points in the two clock bursts and the mode changes after them and 1400 around the EN pulse, and a 1 ms power-up ramp about 2200 of 2600 points while VIN passes 0.5 to 1.2 V and the reference and bias start.
+
 ## Controller's netlist in the bypass benches, benches from complete hints
 
 `.ci/run` on two clean clones of commit ed28930, with an empty HOME, on the 8-core machine, 2026-12-26, with the project's `../shared` beside each clone so that the lock was compared (LOCK PASS): green in 2295 s (38.3 min) and 2214 s (36.9 min). Both ended with `signoff run signoff/ldo_core.toml` SIGNOFF PASS and `signoff run signoff/bantel.toml` SIGNOFF PASS on all 37 rows and the three planted faults, and every figure of the two runs is the same. One single-thread simulation outside the project (the bypass run with the controller at transistor level) ran beside both. The second run was timed with `/usr/bin/time -v`: 13602 s of user and 110 s of system CPU for the whole `.ci/run`, of which the layout, extraction, unit tests, the controller's flow and the tools' own work take a few hundred seconds, so the simulations take about 13400 s. That is 36.9 minutes on 8 cores against 25, and about 112 minutes of simulation alone on 2 cores, so `ci_time` stays on the pending list.
