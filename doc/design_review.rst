@@ -519,6 +519,11 @@ Findings on the CI time
        same samples did the same with the one-device keeper of finding 41.
      - medium
      - Open. A false report is safe (the macro leaves bypass with VCORE
-       held above regulation), but the cause in the detector on a fast VIN
-       drop and the slow recovery at 1.6 V are not yet found.
+       held above regulation). In sample 3, its deck rerun by hand with
+       the detector's nets saved, the cascode bias fell with VIN from 1.46
+       to 0.58 V and recovered only to 0.69 V by 31 us, so the sense
+       cascode could not carry the sensing current, sense rose to 0.93 V
+       and vcore_ok_h was low from 17.2 to 24.8 us. The hysteresis node
+       ``extra`` floated to -1.78 V during the walk. No fix is made yet, and the slow
+       recovery of sample 2 is not yet explained.
      - ``bypass_release_low_supply`` on the pending list
