@@ -30,7 +30,7 @@ Figures from `signoff run signoff/bantel.toml` in the clean-clone CI run of 2026
 
 Both 3-sigma accuracy rows are measured over all 270 sample runs; the lowest mean - 3 sigma is 1.1778 V (fast, 105 C) and the highest mean + 3 sigma 1.2255 V (slow, 105 C). The bypass and reference-observe benches run the controller itself: the stock flow's synthesis of `bantel_ctrl` in the kit's standard cells, simulated in Icarus through ngspice's d_cosim, with the tester following the datasheet's steps (design note on the controller at transistor level). The VCORE-release bench keeps the lines stuck high, as a controller that failed to reset would hold them.
 
-Three items of the project's own stay on `signoff/pending`, which the tool does not judge. The CI time is missed: the run took 35.5 minutes against 25 and 14752 s of user CPU against 10000 s of simulation (CI time record). The error amplifier's off-state keeper leaves two floating nodes. A one-device keeper was drawn and passed the core's sign-off, but the whole-regulator sign-off with it lost three runs to timestep failures in the bandgap's npn13G2, so the three devices stay (design review, finding 41). At slow, -40 C and 1.6 V with mismatch, outside its rows, the VCORE-release bench lost the stuck lines in four of 30 samples, where the detector reported VCORE low after the bench's supply walk, and one sample recovered in 55.0 us against 50 us (design review, finding 43). The stretch rows are printed and gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.37 mV against 3 mV.
+Three items of the project's own stay on `signoff/pending`, which the tool does not judge. The CI time is missed: the run took 35.5 minutes against 25 and 14752 s of user CPU against 10000 s of simulation, and a second clean-clone run of the same simulations (commit 4d3b274, documents only changed) took 26.3 minutes and 10822 s, with the same figures (CI time record). The error amplifier's off-state keeper leaves two floating nodes. A one-device keeper was drawn and passed the core's sign-off, but the whole-regulator sign-off with it lost three runs to timestep failures in the bandgap's npn13G2, so the three devices stay (design review, finding 41). At slow, -40 C and 1.6 V with mismatch, outside its rows, the VCORE-release bench lost the stuck lines in four of 30 samples, where the detector reported VCORE low after the bench's supply walk, and one sample recovered in 55.0 us against 50 us (design review, finding 43). The stretch rows are printed and gate nothing: PSRR at 100 kHz is missed (18.3 to 22.3 dB against 26 dB), and the amplifier's offset sigma is 1.37 mV against 3 mV.
 
 The rows down to the error amplifier's offset sigma are the specification's locked rows; the rows after it are the project's own: start-up from a settled EN-low state, the bandgap offset at 3 sigma, the VIN ramp, the bypass current and peaks, the return after the tester releases VCORE in bypass, the lowest vcore_ok after that release (`bypass_release_reset`, 30 mismatch samples at slow, -40 C, 3.6 V), the current into the tester after an EN pulse in bypass (`bypass_en_pulse`), the load release (`release_peak`), the VIN step (`line_step_peak`, 2 V in 5.6 us), the lowest output after the tester hands VCORE back (`bypass_handback`), the settled gate while the tester holds VCORE (`bypass_gate_settled`), the model's own output (`model_vout`) and ATEST in reference observe. How the regulator behaves at the process-against-passives crossings, the 1 us VIN step, the bandgap's sample record, the model's records, the controller at transistor level and the CI time are recorded in `doc/runs`. The drawn core, its checks and the project's own LU.b and wide-line measurements are described in `doc/layout.md`, and the macro is described for integration in the datasheet (`doc/datasheet.md`).
 

@@ -188,6 +188,6 @@ The PSRR curve is an ac analysis of the core with the reference's fitted output 
 | PSRR at 100 kHz (stretch) | 26 dB | 18.3 dB (slow, -40 C, 1.6 V, 100 pF) | the single-stage loop's gain at 100 kHz |
 | floating nodes in the error amplifier's off-state keeper | | two inner nodes that keep the charge of the supply's history; a one-device keeper read the same line-step peak within 0.1 mV | three keeper devices in series; one device cost three sign-off runs to npn13G2 timestep failures (design review, finding 41) |
 | stuck test lines after a VCORE release at 1.6 V, with mismatch | 50 us return | 4 of 30 samples at slow, -40 C, 1.6 V lost the lines after the bench's supply walk, one returned in 55.0 us | cause not yet found (design review, finding 43) |
-| CI time | 25 minutes on 8 cores, 10000 s of simulation CPU | 35.5 minutes and 14752 s of user CPU (see the CI time record) | the dc, start-up, power-up and bypass benches |
+| CI time | 25 minutes on 8 cores, 10000 s of simulation CPU | 26.3 minutes and 10822 s of user CPU, and 35.5 minutes and 14752 s in a run of the same simulations (see the CI time record) | the dc, start-up, power-up and bypass benches |
 
 These items are on the project's pending list (`signoff/pending`).

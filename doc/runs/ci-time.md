@@ -4,33 +4,35 @@
 
 `.ci/run` on a clean clone of commit 63b3888, with an empty HOME, on the 8-core machine, 2026-12-26, with the project's `../shared` beside the clone (LOCK PASS) and nothing else running: green in 2129 s (35.5 min), timed with `/usr/bin/time -v` at 14752 s of user and 123 s of system CPU. `signoff run signoff/ldo_core.toml` and `signoff run signoff/bantel.toml` both ended SIGNOFF PASS, the latter on every row and the three planted faults. Every row's worst, least and greatest figure is the one of the run of ed28930 below (the start-up stress row's worst, 1.313 V, is now read at 100 pF instead of 0 pF). The run misses 25 minutes on 8 cores and 10000 s of simulation CPU, so `ci_time` stays on the pending list.
 
+A second clean-clone run, of commit 4d3b274 (the same decks, netlists and build, with only documents, the pending list and the text of the hints generator, which CI does not run, changed), the same day under the same conditions, printed the same table of rows, every worst, least and greatest figure alike, and was green in 1576 s (26.3 min) with 10822 s of user and 95 s of system CPU. The two runs of the same simulations differ by a third in time on the same 8-core machine (an AMD EPYC virtual machine), so a single run's time says little below that margin. Neither run meets both 25 minutes and 10000 s: the faster is 1.3 minutes over, and its simulations, about 10400 s with a few hundred seconds of the flow, extraction and tests taken off, are about 4 % over.
+
 The machine is not the one of the earlier records. Benches that did not change read up to 30 % longer or shorter than in the run of ed28930 (dc 3695 against 3402 s, line_step 630 against 834 s), so only runs made side by side compare one bench with another.
 
 A clean-clone run of the commit before it, 506399d, with the error amplifier's keeper as one device, took 2200 s (36.7 min) and 15286 s of user CPU and ended SIGNOFF FAIL: three runs stopped on a timestep failure in the bandgap's npn13G2 (note on the error amplifier's keeper current). The keeper went back to three devices.
 
 Time of each bench, taken as the time between each run's deck and the last write of its log (the model and the controller's commands as the time between the first and last write in their folders), one ngspice thread a run:
 
-| Bench | Runs | 63b3888 (s) | Longest run (s) | 506399d (s) | ed28930 (s) | What changed |
-|---|---|---|---|---|---|---|
-| dc | 300 | 3695 | 124 | 3631 | 3402 | none |
-| startup | 73 | 3016 | 66 | 2777 | 3667 | operating point by Newton from hints with EN low, offset runs end at 75 us |
-| powerup | 48 | 1582 | 45 | 1633 | 1719 | none |
-| bypass | 14 | 1249 | 107 | 1348 | 1379 | none |
-| ac_loop | 120 | 885 | 15 | 816 | 884 | none |
-| bypass_release | 42 | 864 | 32 | 1132 | 886 | none |
-| load_step | 36 | 779 | 34 | 902 | 879 | none |
-| line_step | 12 | 630 | 138 | 766 | 834 | none |
-| atest | 12 | 592 | 69 | 860 | 675 | none |
-| psrr | 24 | 304 | 27 | 261 | 359 | none |
-| model | 6 | 305 | 57 | 346 | 340 | none |
-| ctrl_flow | 1 | 80 | 80 | 98 | 124 | none |
-| quiescent | 1 | 55 | 55 | 46 | 55 | none |
-| bg_loop | 12 | 27 | 3 | 28 | 27 | none |
-| ctrl_bench, ctrl_reset | 2 | 2 | 2 | 1 | 2 | none |
-| all of bantel | 703 | 14065 | | 14645 | 15232 | |
-| core_loop (ldo_core) | 48 | 385 | 34 | 317 | 338 | none |
+| Bench | Runs | 63b3888 (s) | Longest run (s) | 4d3b274 (s) | 506399d (s) | ed28930 (s) | What changed |
+|---|---|---|---|---|---|---|---|
+| dc | 300 | 3695 | 124 | 2682 | 3631 | 3402 | none |
+| startup | 73 | 3016 | 66 | 2057 | 2777 | 3667 | operating point by Newton from hints with EN low, offset runs end at 75 us |
+| powerup | 48 | 1582 | 45 | 1138 | 1633 | 1719 | none |
+| bypass | 14 | 1249 | 107 | 868 | 1348 | 1379 | none |
+| ac_loop | 120 | 885 | 15 | 616 | 816 | 884 | none |
+| bypass_release | 42 | 864 | 32 | 605 | 1132 | 886 | none |
+| load_step | 36 | 779 | 34 | 622 | 902 | 879 | none |
+| line_step | 12 | 630 | 138 | 576 | 766 | 834 | none |
+| atest | 12 | 592 | 69 | 478 | 860 | 675 | none |
+| psrr | 24 | 304 | 27 | 232 | 261 | 359 | none |
+| model | 6 | 305 | 57 | 245 | 346 | 340 | none |
+| ctrl_flow | 1 | 80 | 80 | 75 | 98 | 124 | none |
+| quiescent | 1 | 55 | 55 | 36 | 46 | 55 | none |
+| bg_loop | 12 | 27 | 3 | 22 | 28 | 27 | none |
+| ctrl_bench, ctrl_reset | 2 | 2 | 2 | 1 | 1 | 2 | none |
+| all of bantel | 703 | 14065 | | 10253 | 14645 | 15232 | |
+| core_loop (ldo_core) | 48 | 385 | 34 | 309 | 317 | 338 | none |
 
-The planted faults took 222 s.
+The planted faults took 222 s (169 s in the run of 4d3b274).
 
 The start-up bench was run in full, old and new deck side by side on the same machine and the same circuit (`signoff sim signoff/bantel.toml startup`, all 73 runs, extracted core): 4403 s of user CPU for the old deck and 3538 s for the new one. Against the old deck the output moved by at most 0.104 mV (slow, -40 C, 1.6 V, bandgap offset -4 mV), the peak by at most 0.10 mV and the settling time by at most 0.14 us. Every output that moved by more than 50 uV is a run at -40 C and 1.6 V, where the old deck started from ngspice's transient operating point, which leaves a slow node short of its DC value. The new start is the settled EN-low state that the rows name, so the new figures are kept although one output moved by 4 uV more than 0.1 mV (design note on the start-up bench's matrix order).
 
