@@ -19,7 +19,8 @@ with the sign-off's own decks. Findings 38 to 40 come from an independent review
 of the changed detector, level shifters and enable logic, made with only the
 specification and the changed netlists as its input. Findings 41 to 43 were found
 while the bypass benches were moved onto the controller's netlist and the sign-off's
-simulations were cut.
+simulations were cut. Finding 44 comes from the phase-margin rows with 10 to 50 pF
+on the extracted core.
 
 Findings on the plan
 --------------------
@@ -335,7 +336,7 @@ Findings on the changed design
      - ``ac_loop`` takes the smallest margin over every downward crossing up
        to 1 GHz, and prints the number of crossings and the gain margin. The
        resistor stays at 5 kohm, because the release peak and the undershoot
-       need it and every crossing meets 45 deg.
+       need it, and a capacitor across it ends the shelf (finding 44).
      - ``phase_margin``; the corner-crossing record
 
 Findings on the model, controller and drawn core
@@ -527,3 +528,23 @@ Findings on the CI time
        ``extra`` floated to -1.78 V during the walk. No fix is made yet, and the slow
        recovery of sample 2 is not yet explained.
      - ``bypass_release_low_supply`` on the pending list
+
+Findings on the extracted loop
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - With 10 to 50 pF on VCORE the extracted core's loop gain peaked
+       through 0 dB again near 40 MHz: 37.8 deg at 20 pF (slow, -40 C,
+       3.6 V, 5 mA).
+     - high
+     - A 2 pF cap_cmim across the Miller resistor.
+     - ``phase_margin_mid_cload``, ``core_phase_margin_mid_cload``

@@ -540,9 +540,10 @@ def down_to(metal, x1, x2, y_from, y_to, net):
     box(metal, x1, min(y_from, y_to), x2, max(y_from, y_to), net)
 
 
-def cap(x, y, size):
-    place(pcell("cmim", w=f"{size}u", l=f"{size}u"), x, y)
-    return pya.DBox(x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
+def cap(x, y, size, height=None):
+    height = size if height is None else height
+    place(pcell("cmim", w=f"{size}u", l=f"{height}u"), x, y)
+    return pya.DBox(x - 0.6, y - 0.6, x + size + 0.6, y + height + 0.6)
 
 
 def topmetal_drop(x, y_plate, y_island, net):
@@ -647,6 +648,14 @@ down_to("m4", pad.left, pad.right, pad.top, 9.0, "vout")
 pad = r_miller.top
 stack("m1", "m5", pad.left, pad.bottom, pad.right, pad.top, "miller")
 box("m5", cc_a.right - 1.0, pad.bottom, pad.right, pad.top + 0.3, "miller")
+
+# bypass of the zero resistor, 2 pF above the Miller pair
+# Its top plate reaches vout on the pass row through a TM1 leg beside the pair.
+cc_bypass = cap(3.0, 150.0, 63, 21)
+box("m5", 3.0, cc_b.top, 66.0, cc_bypass.bottom, "miller")
+box("tm1", 65.0, 155.0, 69.9, 166.0, "vout")
+topmetal_drop(68.2, 166.0, 7.45, "vout")
+via("m4", 68.2, 6.85, 69.4, 8.05, "vout")
 
 
 # reference filter, 1 Mohm in 15 rppd units of 128 um and 2 pF

@@ -9,7 +9,8 @@ xreplica irep gate vin vin sg13_hv_pmos w=2.5u l=0.5u ng=1 $ 1/1000 of pass
 * miller capacitor
 xcc_a gate miller cap_cmim w=63u l=63u $ 6 pF, bottom plate on the resistor
 xcc_b gate miller cap_cmim w=63u l=63u $ 6 pF, bottom plate on the resistor
-xr_miller miller vout vss rppd w=0.5u l=9.6u $ 5 kohm, zero near 2.6 MHz
+xr_miller miller vout vss rppd w=0.5u l=9.6u $ 5 kohm, zero near 2.3 MHz
+xcc_bypass vout miller cap_cmim w=63u l=21u $ 2 pF, ends the zero's shelf near 16 MHz
 
 * output capacitor
 * With no load capacitance the Miller capacitor couples most of a fast gate rise into VOUT.

@@ -6,7 +6,7 @@ The core of the regulator (`ldo_core`: error amplifier, pass device and replica,
 
 ## Floorplan
 
-The cell is 314 by 165 um (`ldo_core.area_um2` of the sign-off run: 51720 um²).
+The cell is 314 by 175 um (`ldo_core.area_um2` of the sign-off run: 54859 um²).
 
 | Part | Place | Drawing |
 |---|---|---|
@@ -14,7 +14,7 @@ The cell is 314 by 165 um (`ldo_core.area_um2` of the sign-off run: 51720 um²).
 | PMOS of the amplifier, clamp and divider switch | column left of the channel | one device or matched group a row, inside one n-well with ties on both sides |
 | NMOS of the amplifier, clamp and divider switch | column right of the channel | one device or matched group a row, with substrate ties on both sides |
 | routing channel | between the columns | one vertical Metal3 trunk a net |
-| Miller capacitor | far left | two cap_cmim of 63 by 63 um (6 pF each, 3969 um² against MIM.g's 5625 um²) with the 5 kohm rppd zero resistor beside them |
+| Miller capacitor | far left | two cap_cmim of 63 by 63 um (6 pF each, 3969 um² against MIM.g's 5625 um²) with the 5 kohm rppd zero resistor beside them, and above them the 2 pF cap_cmim of 63 by 21 um across the resistor, whose top plate reaches the drain bar on a TopMetal1 leg down the pair's right side |
 | reference filter | left, beside the Miller capacitor and above the PMOS column | 15 rppd units of 0.5 by 128 um in series and a cap_cmim of 36 by 36 um |
 | divider | right of the NMOS column | 33 rsil strips of 0.5 by 55 um at 1.5 um pitch |
 | clamp resistor | right of the divider | two rppd strips of 29 um, folded so that both ends face the pass row |

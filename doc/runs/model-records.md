@@ -1,6 +1,6 @@
 # Records on the real-number model
 
-Made by `make records` (tools/model_records.py) on the real-number model, with the parameters that the model bench took from its block benches at tt, 27 C (signoff sim of the model bench at every corner, -40, 27 and 105 C, extracted core, 2026-12-25). These are model figures, not transistor figures. The model agrees with the transistors within the model_agreement row at the six points that the model bench compares.
+Made by `make records` (tools/model_records.py) on the real-number model, with the parameters that the model bench took from its block benches at tt, 27 C (signoff sim of the model bench at every corner, -40, 27 and 105 C, extracted core, 2026-12-26). These are model figures, not transistor figures. The model agrees with the transistors within the model_agreement row at the six points that the model bench compares.
 
 | parameter | value |
 |---|---|
@@ -17,7 +17,7 @@ Made by `make records` (tools/model_records.py) on the real-number model, with t
 | drive_mid_low_v | 0.696993 |
 | gain_high | 289.011 |
 | gain_low | 206.66 |
-| offset_high_v | 2.47572e-05 |
+| offset_high_v | 2.47574e-05 |
 | offset_low_v | -4.06636e-05 |
 | reference_settle_s | 1.27346e-05 |
 | ron_floor_high_ohm | 4.94604 |
