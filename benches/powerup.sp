@@ -23,9 +23,10 @@ rtester atest 0 100meg
 ctester atest 0 100p
 cok vcore_ok 0 20f
 
-.save v(vout) v(vin)
+.save v(vout) v(vin) v(xdut.xlogic.armed)
 .option method=gear reltol=1e-4 chgtol=1e-16 trtol=3 abstol=1e-14 rshunt=1e12 vntol=1e-7
 .csparam tramp={tramp}
+.csparam supply={vdd}
 .control
 * a deliberate offset on one input of the bandgap amplifier, for the offset rows
 if bgoffset <> 0
@@ -47,6 +48,23 @@ if time[length(time) - 1] ge (tstop - 0.1u)
   let peak = vecmax(v(vout))
   echo "vout_v = $&vfinal"
   echo "vout_peak_v = $&peak"
+
+  * arming latch of the test lines, from the end of the ramp
+  * The test mode takes no request before it sets, so the tester waits this long after VIN is up.
+  let armed_end = v(xdut.xlogic.armed)[length(time) - 1]
+  if armed_end gt 0.9 * supply
+    let half = 0.5 * supply
+    let armed_at = -1
+    meas tran armed_at when v(xdut.xlogic.armed)=$&half rise=last
+    if armed_at gt 0
+      let arm_delay = (armed_at - tramp) * 1e6
+      echo "arm_delay_us = $&arm_delay"
+    else
+      echo "powerup: arming latch's edge not found"
+    end
+  else
+    echo "powerup: arming latch clear at the end of the run"
+  end
 else
   echo "powerup: transient stopped early"
 end
