@@ -4,7 +4,7 @@
 
 Bantel supplies the 1.2 V core domain (VCORE) of a microcontroller from a 1.6 to 3.6 V supply. It delivers 10 uA to 5 mA into 0 to 100 pF of on-die decoupling and needs no external capacitor and no pin for one. A test mode lets the production tester force VCORE itself (bypass), for IDDQ and minimum-voltage screening, and read the reference on the analog test pin ATEST.
 
-A current-mode bandgap sets a reference of about 1.0 V. A single-stage NMOS-input error amplifier drives the gate of an sg13_hv PMOS pass device, and an rsil divider returns 26/31 of VOUT to the amplifier. A Miller capacitor (cap_cmim) from VOUT to the pass gate makes the gate the dominant node, so the loop is stable with or without the 100 pF. The amplifier's tail current follows the load through a replica of the pass device. The analog macro `bantel` is hand-written SPICE; the error amplifier and power stage (`ldo_core`) are drawn. The test-mode controller `bantel_ctrl` is SystemVerilog in the kit's standard cells on VCORE.
+A current-mode bandgap sets a reference of about 1.0 V. A single-stage NMOS-input error amplifier drives the gate of an sg13_hv PMOS pass device, and an rsil divider returns 26/31 of VOUT to the amplifier. A Miller capacitor (cap_cmim) from VOUT to the pass gate makes the gate the dominant node, so the loop is stable with or without the 100 pF. A 5 kohm resistor in series with it adds a zero near 2.3 MHz, and a 2 pF capacitor across the resistor ends that zero's lift above about 16 MHz, so no load capacitance from 0 to 100 pF makes the loop cross 0 dB a second time. The amplifier's tail current follows the load through a replica of the pass device. The analog macro `bantel` is hand-written SPICE; the error amplifier and power stage (`ldo_core`) are drawn. The test-mode controller `bantel_ctrl` is SystemVerilog in the kit's standard cells on VCORE.
 
 ```
            EN (VIN level)                         AMP_OFF CLAMP DIV_OPEN REF_OBS (core level)
@@ -73,7 +73,7 @@ The controller is supplied from VCORE.
 
 ## Electrical characteristics
 
-Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of the clean-clone CI run of 2026-12-26 on commit 63b3888 (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
+Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G2 wcs) and fast (ff, passives and npn13G2 bcs) corners, unless a condition says otherwise. Typical is tt at 3.3 V and 27 C. Every figure comes from ngspice on the whole regulator with `ldo_core` from its extracted layout (Magic, capacitance only, parallel fingers merged) and the other blocks from their schematics, in `signoff run signoff/bantel.toml` of the clean-clone CI run of 2026-12-26 on commit 25a50b5 (run A) unless the last column names another run. Min and max are the extremes over every run of that row; a blank cell was not measured.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -81,14 +81,15 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | output voltage, mismatch | 10 uA to 5 mA, line 1.6 to 3.6 V, mean -+ 3 sigma of 30 samples a corner and temperature, all 270 runs | 1.1778 | | 1.2255 | V | run A, `dc` (lowest at fast, 105 C; highest at slow, 105 C) |
 | line and load regulation | 1.6 to 3.6 V and 10 uA to 5 mA, tt, 27 C, no mismatch | | 3.8 | | mV | run D, `dc`: the nine grid points span 1.1974 to 1.2012 V |
 | error amplifier offset | sigma of 30 samples, tt | | 1.37 | | mV | run A, `dc` |
-| phase margin | 10 uA to 5 mA, 0 and 100 pF | 56.7 | | | deg | run A, `ac_loop` (worst at slow, -40 C, 3.6 V, 5 mA, 100 pF) |
+| phase margin | 10 uA to 5 mA, 0, 10, 20, 30, 50 and 100 pF | 67.3 | | | deg | run A, `ac_loop` (worst at fast, 105 C, 3.6 V, 10 uA, 100 pF) |
+| phase margin | 10 uA, 1 mA and 5 mA, 0 to 100 pF in steps of 5 pF, slow, -40 C, 3.6 V | 87.9 | | | deg | run F, `ac_loop` (worst at 10 uA, 100 pF; at least 126.1 at 5 mA) |
 | bandgap loop phase margin | | 59.7 | | | deg | run A, `bg_loop` |
-| undershoot | 0.1 to 5 mA in 1 us, 100 pF | 51.5 | | 98.9 | mV | run A, `load_step` |
-| peak after load release | 5 mA to 10 uA in 1 us, 0 and 100 pF | | 1.257 | 1.310 | V | run A, `load_step` |
-| peak during a VIN step | 1.6 to 3.6 V and back, 2 V in 5.6 us, 10 uA and 1 mA, 100 pF | | 1.254 | 1.281 | V | run A, `line_step` |
+| undershoot | 0.1 to 5 mA in 1 us, 100 pF | 51.2 | | 98.5 | mV | run A, `load_step` |
+| peak after load release | 5 mA to 10 uA in 1 us, 0 and 100 pF | | 1.256 | 1.313 | V | run A, `load_step` |
+| peak during a VIN step | 1.6 to 3.6 V and back, 2 V in 5.6 us, 10 uA and 1 mA, 100 pF | | 1.261 | 1.281 | V | run A, `line_step` |
 | PSRR at 1 kHz | 1 mA, 0 and 100 pF | 48.2 | 51.8 | | dB | run A, `psrr` |
-| PSRR at 100 kHz | 1 mA, 0 and 100 pF | 18.3 | 19.7 | | dB | run A, `psrr` |
-| quiescent current | no load, divider included, tt, 3.3 V | | 89.7 | | uA | run A, `quiescent` |
+| PSRR at 100 kHz | 1 mA, 0 and 100 pF | 18.3 | 19.8 | | dB | run A, `psrr` |
+| quiescent current | no load, divider included, tt, 3.3 V | | 89.5 | | uA | run A, `quiescent` |
 | quiescent current | no load, slow 1.6 V -40 C; fast 3.6 V 105 C | 87.6 | | 94.3 | uA | run B, `quiescent` |
 | shutdown current | EN low, no load; the VCORE detector and its shifter bias stay on | 0.24 | 0.39 | 0.66 | uA | run B, `quiescent` (slow 1.6 V -40 C; tt; fast 3.6 V 105 C) |
 | start-up time | EN to within 2 % of final, 10 uA and 5 mA, 0 and 100 pF | 8.3 | | 28.0 | us | run A, `startup` |
@@ -97,7 +98,7 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | pass device leakage into a forced VCORE | bypass, 0.9 to 1.32 V, every corner and temperature (net of the sunk current; negative where VCORE sinks more) | -0.002 | | 0.056 | uA | run A, `bypass`, lines from the controller's netlist |
 | current into the tester after an EN pulse | bypass, tester at 0.9 V through 10 ohm, EN low for 5 us, every corner and temperature | 0.000 | | 0.057 | uA | run A, `bypass` |
 | lowest vcore_ok after the tester releases VCORE | bypass, lines held high, slow, -40 C, 3.6 V, 30 mismatch samples | -0.032 | | -0.029 | V | run A, `bypass_release` |
-| return after the tester releases VCORE | lines held high, to within 1.2 V -+4 % | 12.0 | | 24.8 | us | run A, `bypass_release` |
+| return after the tester releases VCORE | lines held high, to within 1.2 V -+4 % | 12.1 | | 24.8 | us | run A, `bypass_release` |
 | ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST | -2.53 | -2.14 | -1.79 | mV | run A, `atest` |
 | VCORE detector trip | rising; falling, 3.3 V | 0.65; 0.52 | | | V | run C, model bench block benches, tt, 27 C |
 | level shifter release | VCORE at which a held test input reads low, 3.3 V, VCORE falling at 13 mV/us | 0.162 | 0.235 | 0.311 | V | run C, every corner and temperature |
@@ -105,7 +106,7 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | detector falling trip less shifter release, mismatch | fast, -40 C, 30 samples, mean - 3 sigma | 0.193 | | | V | run E (sigma 13 mV, smallest sample 0.200 V) |
 | VCORE collapse from 0.9 V to 0 in 1 ns | time to vcore_ok low; time to a line's release, 3.3 V | 539; 3031 | 807; 3815 | 1129; 4750 | ns | run C; in run E the release came at least 2.29 times as late as vcore_ok |
 
-Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 2026-12-25, on the design of commit 8b3ba9d (extracted core). Run C is the model bench of `make records` at every corner and at -40, 27 and 105 C on 2026-12-25 (block benches on the schematic, with the extracted core). Run E is `signoff sim signoff/bantel.toml model --corner fast --at temp=-40 --samples 30` on 2026-12-25 (block benches on the schematic). Run D is the bench runs of `make plots` at tt, 27 C, without mismatch, on 2026-12-25 (extracted core).
+Run B is `signoff sim signoff/bantel.toml quiescent` at tt, slow and fast on 2026-12-25, on the design of commit 8b3ba9d (extracted core). Run C is the model bench of `make records` at every corner and at -40, 27 and 105 C on 2026-12-26 (block benches on the schematic, with the extracted core of commit 1f787ee). Run E is `signoff sim signoff/bantel.toml model --corner fast --at temp=-40 --samples 30` on 2026-12-25 (block benches on the schematic). Run D is the bench runs of `make plots` at tt, 27 C, without mismatch, on 2026-12-26 (extracted core of commit 1f787ee). Run F is `signoff sim signoff/bantel.toml ac_loop` at slow, -40 C and 3.6 V on 2026-12-26 (extracted core of commit 1f787ee, fingers merged); the same sweep with Magic's netlist with every finger a transistor in the core's place read the same worst within 0.01 deg, and `core_loop` on that netlist read at least 87.9 deg.
 
 ### Controller
 
@@ -156,7 +157,7 @@ A core reset (por_n) during bypass leaves bypass standing, and so does a pulse o
 
 ## Layout
 
-The drawn core `ldo_core` is 314 by 165 um (51 720 um2). It is clean in the kit's DRC deck and matches its schematic in LVS; its floorplan, matching and the project's own LU.b and wide-line measurements are in the layout description.
+The drawn core `ldo_core` is 314 by 175 um (54 859 um2). It is clean in the kit's DRC deck and matches its schematic in LVS; its floorplan, matching and the project's own LU.b and wide-line measurements are in the layout description.
 
 ![ldo_core layout](ldo_core_layout.png)
 
@@ -188,6 +189,6 @@ The PSRR curve is an ac analysis of the core with the reference's fitted output 
 | PSRR at 100 kHz (stretch) | 26 dB | 18.3 dB (slow, -40 C, 1.6 V, 100 pF) | the single-stage loop's gain at 100 kHz |
 | floating nodes in the error amplifier's off-state keeper | | two inner nodes that keep the charge of the supply's history; a one-device keeper read the same line-step peak within 0.1 mV | three keeper devices in series; one device cost three sign-off runs to npn13G2 timestep failures (design review, finding 41) |
 | stuck test lines after a VCORE release at 1.6 V, with mismatch | 50 us return | 4 of 30 samples at slow, -40 C, 1.6 V lost the lines after the bench's supply walk, one returned in 55.0 us | cause not yet found (design review, finding 43) |
-| CI time | 25 minutes on 8 cores, 10000 s of simulation CPU | 26.3 minutes and 10822 s of user CPU, and 35.5 minutes and 14752 s in a run of the same simulations (see the CI time record) | the dc, start-up, power-up and bypass benches |
+| CI time | 25 minutes on 8 cores, 10000 s of simulation CPU | 31.6 minutes and 13116 s of user CPU in run A (see the CI time record) | the dc, start-up, power-up and bypass benches, and 240 loop runs with 10 to 50 pF |
 
 These items are on the project's pending list (`signoff/pending`).

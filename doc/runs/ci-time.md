@@ -1,5 +1,33 @@
 # CI time
 
+## Phase-margin rows with 10 to 50 pF
+
+`.ci/run` on a clean clone of commit 25a50b5, with an empty HOME, on the 8-core machine, 2026-12-26, with the project's `../shared` beside the clone (LOCK PASS) and nothing else running: green in 1894 s (31.6 min), timed with `/usr/bin/time -v` at 13116 s of user and 130 s of system CPU. `signoff run signoff/ldo_core.toml` and `signoff run signoff/bantel.toml` both ended SIGNOFF PASS, the latter on all 38 rows and the three planted faults. The run misses 25 minutes on 8 cores and 10000 s of simulation CPU, so `ci_time` stays on the pending list.
+
+The locked rows `phase_margin_mid_cload` and `core_phase_margin_mid_cload` add 144 runs of `ac_loop` and 96 of `core_loop`, about 1000 s of CPU between them. One `dc` run (slow, 105 C, sample 10) took 450 s against at most 124 s before: on the core with the Miller resistor's bypass capacitor, its operating point failed Newton, gmin and source stepping from the hints and came from ngspice's transient fallback, where gmin stepping had converged before. Run by hand side by side (`signoff sim` of `dc` at slow, 105 C, 30 samples), the 30 samples took 1.9 minutes on the core before the change and 8.7 minutes after it. Sample 10 moved by 0.04 mV in VOUT and 0.03 mV in the amplifier's offset, and the 30 samples by at most 0.16 mV in VOUT (sample 20). Hints regenerated from the new core differ from the committed ones only in nets at leakage level, and with them the same operating point still needed the transient fallback, so the committed hints were kept.
+
+| Bench | Runs | 25a50b5 (s) | Longest run (s) | 63b3888 (s) | 4d3b274 (s) | What changed |
+|---|---|---|---|---|---|---|
+| dc | 300 | 3674 | 450 | 3695 | 2682 | one operating point from the transient fallback |
+| startup | 73 | 1976 | 81 | 3016 | 2057 | none |
+| ac_loop | 264 | 1289 | 10 | 885 | 616 | 144 runs with 10 to 50 pF |
+| powerup | 48 | 1283 | 34 | 1582 | 1138 | prints the arming latch's delay |
+| bypass | 14 | 1047 | 86 | 1249 | 868 | none |
+| bypass_release | 42 | 722 | 21 | 864 | 605 | none |
+| load_step | 36 | 659 | 26 | 779 | 622 | none |
+| atest | 12 | 623 | 66 | 592 | 478 | none |
+| line_step | 12 | 530 | 72 | 630 | 576 | none |
+| model | 6 | 377 | 164 | 305 | 245 | none |
+| psrr | 24 | 237 | 18 | 304 | 232 | none |
+| ctrl_flow | 1 | 87 | 87 | 80 | 75 | none |
+| quiescent | 1 | 36 | 36 | 55 | 36 | none |
+| bg_loop | 12 | 19 | 2 | 27 | 22 | none |
+| ctrl_bench, ctrl_reset | 2 | 1 | 1 | 2 | 1 | none |
+| all of bantel | 847 | 12560 | | 14065 | 10253 | |
+| core_loop (ldo_core) | 144 | 697 | 21 | 385 | 309 | 96 runs with 10 to 50 pF |
+
+The times are taken as in the record below. The planted faults took 126 s.
+
 ## Start-up bench from hints with EN low
 
 `.ci/run` on a clean clone of commit 63b3888, with an empty HOME, on the 8-core machine, 2026-12-26, with the project's `../shared` beside the clone (LOCK PASS) and nothing else running: green in 2129 s (35.5 min), timed with `/usr/bin/time -v` at 14752 s of user and 123 s of system CPU. `signoff run signoff/ldo_core.toml` and `signoff run signoff/bantel.toml` both ended SIGNOFF PASS, the latter on every row and the three planted faults. Every row's worst, least and greatest figure is the one of the run of ed28930 below (the start-up stress row's worst, 1.313 V, is now read at 100 pF instead of 0 pF). The run misses 25 minutes on 8 cores and 10000 s of simulation CPU, so `ci_time` stays on the pending list.
