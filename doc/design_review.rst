@@ -20,7 +20,7 @@ of the changed detector, level shifters and enable logic, made with only the
 specification and the changed netlists as its input. Findings 41 to 43 were found
 while the bypass benches were moved onto the controller's netlist and the sign-off's
 simulations were cut. Finding 44 comes from the phase-margin rows with 10 to 50 pF
-on the extracted core.
+on the extracted core, and finding 45 from a reading of the datasheet as its user.
 
 Findings on the plan
 --------------------
@@ -548,3 +548,23 @@ Findings on the extracted loop
      - high
      - A 2 pF cap_cmim across the Miller resistor.
      - ``phase_margin_mid_cload``, ``core_phase_margin_mid_cload``
+
+Findings on the datasheet
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The datasheet omitted that the model's defaults hold at tt, 27 C
+       alone, when the test mode arms after power-up, and when ATEST
+       settles.
+     - medium
+     - Stated in the model section, the tester's steps and the ATEST row.
+     - ``powerup``, ``atest``

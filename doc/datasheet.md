@@ -99,7 +99,7 @@ Over -40 to 105 C, VIN of 1.6 to 3.6 V and the tt, slow (ss, passives and npn13G
 | current into the tester after an EN pulse | bypass, tester at 0.9 V through 10 ohm, EN low for 5 us, every corner and temperature | 0.000 | | 0.057 | uA | run A, `bypass` |
 | lowest vcore_ok after the tester releases VCORE | bypass, lines held high, slow, -40 C, 3.6 V, 30 mismatch samples | -0.032 | | -0.029 | V | run A, `bypass_release` |
 | return after the tester releases VCORE | lines held high, to within 1.2 V -+4 % | 12.1 | | 24.8 | us | run A, `bypass_release` |
-| ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST | -2.53 | -2.14 | -1.79 | mV | run A, `atest` |
+| ATEST less the reference | reference observe, 100 Mohm and 100 pF on ATEST, read 300 us after REF_OBS closes | -2.53 | -2.14 | -1.79 | mV | run A, `atest` |
 | VCORE detector trip | rising; falling, 3.3 V | 0.65; 0.52 | | | V | run C, model bench block benches, tt, 27 C |
 | level shifter release | VCORE at which a held test input reads low, 3.3 V, VCORE falling at 13 mV/us | 0.162 | 0.235 | 0.311 | V | run C, every corner and temperature |
 | detector falling trip less shifter release | 1.6 and 3.6 V, every corner, -40 to 105 C, VCORE falling at 13 mV/us | 0.229 | 0.261 | 0.313 | V | run C (lowest at fast, 27 C) |
@@ -147,8 +147,8 @@ tdo stays high until the last change, so the tester can poll it. The tester keep
 
 ### Tester's steps
 
-1. With the regulator running, connect the tester's source to VCORE at 1.2 V and move it to 1.30 V. This is above the highest regulated output, so the loop turns the pass device off and never fights the tester.
-2. Send the key and the bypass (or observe) code, and wait for tdo low.
+1. Wait until the test mode is armed. It arms once the VCORE detector and the level shifters' bias have started, with vcore_ok high and every test input read low, so VOUT in regulation does not show that it is armed. At the slow corner, -40 C and 1.6 V it arms 28.3 us after the end of a 10 us VIN ramp, the latest of every power-up run (run A, `powerup`), so the tester waits 30 us after VIN is up. A key and code sent earlier are ignored, and the regulator, still regulating, then fights the VCORE that the tester forces in step 3. Then connect the tester's source to VCORE at 1.2 V and move it to 1.30 V. This is above the highest regulated output, so the loop turns the pass device off and never fights the tester.
+2. Send the key and the bypass (or observe) code, and wait for tdo low. In reference observe the reference settles into the tester's 100 pF through the bandgap's output resistance of about 0.2 Mohm, with a time constant near 20 us, so the tester waits 300 us after tdo falls before it reads ATEST.
 3. Force VCORE anywhere from 0.9 to 1.32 V. The regulator sinks at most 1 uA from it at 105 C; the pass device's leakage flows the other way (table above).
 4. Return VCORE to 1.30 V, send the key and the normal code, and wait for tdo low.
 5. Wait 6 us after tdo goes low, because the macro sees each line let go up to 5.3 us after the controller drops it, then release VCORE. The output settles back to 1.2 V.
@@ -165,7 +165,7 @@ The controller is placed and routed by the kit's stock OpenROAD flow (`flow/run.
 
 ## Real-number model
 
-`model/bantel.sv` is a SystemVerilog real-number model of the macro for chip simulations, with the ports of the macro plus the load (`iload`, `cload`) and the tester (`tester_on`, `tester_v`). It models regulation against VIN and load, dropout, start-up after EN, the four test lines and their gating, bypass with VCORE forced, vcore_ok and ATEST. Its parameters (the reference at both supply ends, the divider's ratio and resistance, the amplifier's offset and gain, the pass device's gate drive and on-resistance at three loads and at the amplifier's lowest gate, the detector's trips and the level shifters' release) come from block benches that the model bench runs at each corner and temperature; the defaults are those of tt and 27 C.
+`model/bantel.sv` is a SystemVerilog real-number model of the macro for chip simulations, with the ports of the macro plus the load (`iload`, `cload`) and the tester (`tester_on`, `tester_v`). It models regulation against VIN and load, dropout, start-up after EN, the four test lines and their gating, bypass with VCORE forced, vcore_ok and ATEST. Its parameters (the reference at both supply ends, the divider's ratio and resistance, the amplifier's offset and gain, the pass device's gate drive and on-resistance at three loads and at the amplifier's lowest gate, the detector's trips and the level shifters' release) come from block benches that the model bench runs at each corner and temperature; the defaults are those of tt and 27 C. At any other corner or temperature the model agrees with the transistors within 5 mV only with that corner's parameter set, which the model bench writes for each corner and temperature (`make records`, as `parameters.sv` in each run's folder).
 
 The model bench compares the model with the transistors at VIN 1.6 and 3.6 V and loads of 10 uA, 1 mA and 5 mA, at every corner and at -40 and 105 C. In run A the largest difference was 0.44 mV (slow, 105 C) against the specification's 5 mV, and the model's own output spanned 1.1915 to 1.2083 V. Records of the model over the whole grid of VIN and load and over EN toggles are in the model records (`make records`), all inside 1.152 to 1.248 V and settled within 14 us. The model's start-up is a first-order rise of the reference and the loop, without the transistors' start-up detail, and its loop time constant and internal capacitance are set values, not block figures.
 
