@@ -8,7 +8,7 @@ With 10 to 50 pF on VCORE at 5 mA, cold and at 3.6 V, the loop gain crossed 0 dB
 
 The 5 kohm rppd resistor in series with the Miller capacitor puts a zero near 2.6 MHz, and above it the loop gain flattens into a shelf of about gm1 x 26/31 x 5 kohm, near -2.5 dB at the largest tail current. Above the zero the resistor and the pass device's gate capacitance make VOUT's source impedance inductive, about R C1 / gm2, and with 10 to 50 pF on VCORE this resonates at 30 to 50 MHz. Its peak lifted the shelf through 0 dB by up to 1.9 dB, with the phase falling through -120 deg.
 
-The schematic hid it. The kit's MOS model adds an estimated overlap and fringe capacitance to a device from a schematic (`pre_layout=1`) and leaves it out of an extracted one (`pre_layout=0`). With only `pre_layout` set to 1 on every device of the extracted core, the same deck read 128.4 deg at 20 pF against 37.8 deg, so a few femtofarads per finger decided whether the peak crossed 0 dB.
+The schematic hid it. The kit's MOS model adds an estimated overlap and fringe capacitance to a device from a schematic (`pre_layout=1`) and leaves it out of an extracted one (`pre_layout=0`). With only `pre_layout` set to 1 on every device of the extracted core, the same deck read 128.4 deg at 20 pF against 37.8 deg, so that estimate alone decided whether the peak crossed 0 dB.
 
 ## Fix
 
