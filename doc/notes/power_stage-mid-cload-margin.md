@@ -34,4 +34,4 @@ The worst margin of every line from 3.75 kohm on is at fast, 105 C, 10 uA and 10
 
 ## Result
 
-With the capacitor drawn and extracted (`signoff sim`, 2026-12-26), over every condition of both phase-margin rows at every corner, `ac_loop` read 67.3 to 129.1 deg on the merged core and 67.2 to 129.1 deg with Magic's netlist with every finger a transistor in its place, and `core_loop` read 67.6 to 128.7 deg. The worst is at fast, 105 C, 3.6 V, 10 uA and 100 pF in all three, and every run crossed 0 dB once. At slow, -40 C and 3.6 V, from 0 to 100 pF in steps of 5 pF at 10 uA, 1 mA and 5 mA, the three read at least 87.9 deg, and at 5 mA at least 125.8 deg with a gain margin of 20.0 dB. The sign-off figures are in the README and the datasheet.
+With the capacitor drawn and extracted (`signoff sim`, 2026-12-26), over every condition of both phase-margin rows at every corner, `ac_loop` read 67.3 to 129.1 deg on the merged core and 67.2 to 129.1 deg with Magic's netlist with every finger a transistor in its place, and `core_loop` read 67.6 to 128.7 deg. The sign-off's `core_loop` deck, run by hand in ngspice with the merged core in place of Magic's netlist over the same 144 conditions, read at least 67.6 deg. The worst is at fast, 105 C, 3.6 V, 10 uA and 100 pF in all four, and every run crossed 0 dB once. At slow, -40 C and 3.6 V, from 0 to 100 pF in steps of 5 pF at 10 uA, 1 mA and 5 mA, the three read at least 87.9 deg, and at 5 mA at least 125.8 deg with a gain margin of 20.0 dB. The sign-off figures are in the README and the datasheet.
